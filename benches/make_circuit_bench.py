@@ -1,0 +1,125 @@
+#-------------------------------------------------------------------------------
+# make_circuit_bench.py  Writes the shared body of the circuit benches
+#-------------------------------------------------------------------------------
+
+from pathlib import Path
+
+PERIOD_NS = 100
+MEASURED = [0, 1023, 127, 128, 255, 256, 511, 512]
+WARMUP = 2
+RELEASE_PERIOD = WARMUP + 2 * len(MEASURED)
+CALIBRATION_PERIODS = 95
+SECOND_BLOCK = RELEASE_PERIOD + CALIBRATION_PERIODS
+STOP = SECOND_BLOCK + 2 * len(MEASURED) + 1
+TRIMS = [f"{half}{bit}_{index}" for half in "PN" for bit in (7, 8, 9) for index in range(4)]
+
+
+def sequence():
+    """Codes by period; each measured code follows a full-scale code of the other sign."""
+    block = []
+    for code in MEASURED:
+        block += [0 if code >= 512 else 1023, code]
+    codes = [512] * WARMUP + block + [512] * CALIBRATION_PERIODS + block + [512]
+    assert len(codes) == STOP
+    return codes
+
+
+def data_sources(codes):
+    lines = []
+    for bit in range(9, -1, -1):
+        points = ["0", f"{{vdd*{(codes[0] >> bit) & 1}}}"]
+        for period in range(1, len(codes)):
+            old, new = (codes[period - 1] >> bit) & 1, (codes[period] >> bit) & 1
+            if old != new:
+                # Changed on the rising CLK edge half a period before capture
+                edge = period * PERIOD_NS - PERIOD_NS // 2
+                points += [f"{edge}n", f"{{vdd*{old}}}", f"{edge + 0.5}n", f"{{vdd*{new}}}"]
+        lines.append(f"vd{bit} drive_d{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rd{bit} drive_d{bit} d{bit} 50")
+    return lines
+
+
+def conversion_measures(codes):
+    lines = []
+    for block, first in (("pre", WARMUP), ("cal", SECOND_BLOCK)):
+        for number, code in enumerate(MEASURED):
+            period = first + 2 * number + 1
+            assert codes[period] == code
+            delay = f"td={period * PERIOD_NS + 55}n"
+            edge = "v(xdut.xcore.clkd2)=vdd/2"
+            lines.append(f".meas tran {block}_p{code} find v(outp) when {edge} fall=1 {delay}")
+            lines.append(f".meas tran {block}_m{code} find v(outn) when {edge} fall=1 {delay}")
+            if block == "cal":
+                for phase, word in (("rise", "rise"), ("fall", "fall")):
+                    for side, node in (("p", "otap"), ("m", "otam")):
+                        lines.append(f".meas tran ota_{phase}_{side}{code} find v(xdut.xcore.{node}) when {edge} {word}=1 {delay}")
+    return lines
+
+
+def main():
+    codes = sequence()
+    stop = STOP * PERIOD_NS
+    window = (f"from={SECOND_BLOCK * PERIOD_NS}n", f"to={(STOP - 1) * PERIOD_NS}n")
+    out = [
+        "*------------------------------------------------------------------------------",
+        "* circuit_common.spi  Whole-circuit stimulus and measures (generated)",
+        "*------------------------------------------------------------------------------",
+        "* Written by benches/make_circuit_bench.py; edit that script, not this file.",
+        "",
+        ".include ../circuit/thadrz.spice",
+        "",
+        "* Supplies and references",
+        "vdd vdd 0 {vdd}",
+        "vrefp refp_source 0 {vrefp}",
+        "rrefp refp_source refp 1",
+        "crefp refp 0 100n",
+        "vrefn refn_source 0 {vrefn}",
+        "rrefn refn_source refn 1",
+        "crefn refn 0 100n",
+        "",
+        "* Bias current, clamped to the supply as a real source would be",
+        "vbias_supply bias_supply 0 {vdd}",
+        "ibias bias_supply ibias 10u",
+        "dclamp ibias bias_supply clamp",
+        ".model clamp d(is=1e-14)",
+        "",
+        "* Clock, low half first, from 50 ohm",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {PERIOD_NS // 2}n 0.5n 0.5n {PERIOD_NS // 2 - 0.5}n {PERIOD_NS}n)",
+        "rclk clk_source clk 50",
+        "",
+        "* Reset released on a rising CLK edge",
+        f"vrst rst_source 0 pwl(0 0 {RELEASE_PERIOD * PERIOD_NS + PERIOD_NS // 2}n 0 {RELEASE_PERIOD * PERIOD_NS + PERIOD_NS // 2 + 0.5}n {{vdd}})",
+        "rrst rst_source rst_n 50",
+        "",
+        "* Codes",
+        *data_sources(codes),
+        "",
+        "xdut vdd 0 refp refn ibias clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 outp outn cal_done thadrz",
+        "cloadp outp 0 2p",
+        "cloadn outn 0 2p",
+        "ccal cal_done 0 10f",
+        "",
+        f".tran 0.5n {stop}n",
+        "",
+        "* Calibration time",
+        ".meas tran t_release when v(rst_n)=vdd/2 rise=1",
+        ".meas tran t_done when v(cal_done)=vdd/2 rise=1",
+        f".meas tran cal_cycles param='(t_done-t_release)/{PERIOD_NS}n'",
+        "",
+        "* Levels at the falling CLKd2 edge",
+        *conversion_measures(codes),
+        "",
+        "* Supply and reference currents after calibration",
+        f".meas tran i_vdd avg i(vdd) {' '.join(window)}",
+        f".meas tran i_bias avg i(vbias_supply) {' '.join(window)}",
+        f".meas tran i_vrefp avg i(vrefp) {' '.join(window)}",
+        f".meas tran i_vrefn avg i(vrefn) {' '.join(window)}",
+        "",
+        "* Trim codes at the end",
+        *(f".meas tran trim_{name.lower()} find v(xdut.r{name.lower()}) at={stop - 10}n" for name in TRIMS),
+    ]
+    Path(__file__).with_name("circuit_common.spi").write_text("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()

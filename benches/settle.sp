@@ -1,0 +1,76 @@
+settle  Buffer settling at the falling CLKd2 edge after full-scale steps
+
+.include ../circuit/thadrz.spice
+
+*------------------------------------------------------------------------------
+* Supplies, references, bias
+*------------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+vrefp refp_source 0 {vrefp}
+rrefp refp_source refp 1
+crefp refp 0 100n
+vrefn refn_source 0 {vrefn}
+rrefn refn_source refn 1
+crefn refn 0 100n
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+dclamp ibias bias_supply clamp
+.model clamp d(is=1e-14)
+
+*------------------------------------------------------------------------------
+* Clock
+*------------------------------------------------------------------------------
+* Six normal periods, then two whose flip phase is stretched to 450 ns so
+* that the outputs reach their final values before CLKd2 falls.
+vclk clk_source 0 pwl(0 0
++ 50n 0 50.5n {vdd} 100n {vdd} 100.5n 0 150n 0 150.5n {vdd} 200n {vdd} 200.5n 0
++ 250n 0 250.5n {vdd} 300n {vdd} 300.5n 0 350n 0 350.5n {vdd} 400n {vdd} 400.5n 0
++ 450n 0 450.5n {vdd} 500n {vdd} 500.5n 0 550n 0 550.5n {vdd} 600n {vdd} 600.5n 0
++ 650n 0 650.5n {vdd} 1100n {vdd} 1100.5n 0 1150n 0 1150.5n {vdd} 1600n {vdd} 1600.5n 0)
+rclk clk_source clk 50
+
+*------------------------------------------------------------------------------
+* Codes
+*------------------------------------------------------------------------------
+* Periods start at falling CLK and codes alternate between 0 and 1023. The
+* selects change on rising CLK, while the flip phase ignores them. Periods 4
+* (code 0) and 5 (code 1023) are measured, and the stretched periods 6 (0)
+* and 7 (1023) give the final values.
+vcode code_source 0 pwl(0 0
++ 50n 0 50.5n {vdd} 150n {vdd} 150.5n 0 250n 0 250.5n {vdd} 350n {vdd} 350.5n 0
++ 450n 0 450.5n {vdd} 550n {vdd} 550.5n 0 650n 0 650.5n {vdd} 1150n {vdd} 1150.5n 0)
+rcode code_source code 50
+xinvert code 0 0 vdd vdd code_b sky130_fd_sc_hd__inv_4
+vlow low 0 0
+vhigh high 0 {vdd}
+
+*------------------------------------------------------------------------------
+* Core, trims at mid-code
+*------------------------------------------------------------------------------
+xdut vdd 0 refp refn ibias clk outp outn low cmp
++ low code code code code code code code code code code code code
++ low code_b code_b code_b code_b code_b code_b code_b code_b code_b code_b code_b code_b
++ low low low high low low low high low low low high
++ low low low high low low low high low low low high
++ thadrz_core
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.tran 0.2n 1620n
+
+*------------------------------------------------------------------------------
+* Measures
+*------------------------------------------------------------------------------
+.meas tran p_up    find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=560n
+.meas tran m_up    find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=560n
+.meas tran p_down  find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=460n
+.meas tran m_down  find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=460n
+.meas tran p_upf   find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=1500n
+.meas tran m_upf   find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=1500n
+.meas tran p_downf find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=1000n
+.meas tran m_downf find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=1000n
+.meas tran lsb_v param='((p_upf-m_upf)-(p_downf-m_downf))/1023'
+.meas tran error_up   param='abs((p_up-m_up)-(p_upf-m_upf))/lsb_v'
+.meas tran error_down param='abs((p_down-m_down)-(p_downf-m_downf))/lsb_v'
+.meas tran settle_error_lsb param='max(error_up,error_down)'
+.end
