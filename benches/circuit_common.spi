@@ -55,7 +55,10 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 ccal cal_done 0 10f
 
-.tran 0.5n 13000n
+* KLU, device bypass and a 1 ns step limit took a 400 ns run of the core
+* from 181 s to 50 s of CPU.
+.option klu bypass=1
+.tran 1n 13000n
 
 * Calibration time
 .meas tran t_release when v(rst_n)=vdd/2 rise=1

@@ -56,7 +56,8 @@ xdut vdd 0 refp refn ibias clk outp outn low cmp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.tran 0.2n 1620n
+.option klu bypass=1
+.tran 0.5n 1620n
 
 *------------------------------------------------------------------------------
 * Measures

@@ -2,6 +2,13 @@
 * ota.spice Folded-cascode OTA with common-mode feedback
 *------------------------------------------------------------------------------
 .subckt ota VDD VSS INP INM OUTP OUTM VCM VBN VBP VCASN VCASP
+XCORE VDD VSS INP INM OUTP OUTM VBN VBP VCASN VCASP CMFB ota_core
+XCMFB VDD VSS OUTP OUTM VCM VBN CMFB cmfb
+.ends ota
+
+* The CMFB amplifier is its own subcircuit so that the loop testbench can
+* break the common-mode loop at CMFB.
+.subckt ota_core VDD VSS INP INM OUTP OUTM VBN VBP VCASN VCASP CMFB
 
 *------------------------------------------------------------------------------
 * Input pair
@@ -26,6 +33,10 @@ XM11 OUTM  VCASN SINKM VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5  nf=2  ad=1.45  as
 XM12 SINKP VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=10 L=1    nf=5  ad=1.74  as=1.74  pd=13.74 ps=13.74  $ 5 reference units, 47 uA
 XM13 SINKM VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=10 L=1    nf=5  ad=1.74  as=1.74  pd=13.74 ps=13.74  $ 5 reference units, 47 uA
 
+.ends ota_core
+
+.subckt cmfb VDD VSS OUTP OUTM VCM VBN CMFB
+
 *------------------------------------------------------------------------------
 * Common-mode sense
 *------------------------------------------------------------------------------
@@ -43,4 +54,4 @@ XM16 CMTAIL VBN     VSS    VSS sky130_fd_pr__nfet_01v8 W=12 L=1   nf=6 ad=1.74 a
 XM17 CMDUMP CMDUMP  VDD    VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32  $ matches the XM18 load
 XM18 CMFB   CMFB    VDD    VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32  $ mirrors 1:2 into XM6 and XM7
 
-.ends ota
+.ends cmfb

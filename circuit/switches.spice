@@ -10,11 +10,11 @@
 .subckt switches_boost OUT GATE PH2 PH2B VDD VSS
 
 * bootstrap capacitor
-XCB   boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF, about 8x the gate line
+XCB   boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF, about 10x the gate line
 CW_BB boost_bottom VSS 17f                                          $ wire load estimate, plate to substrate
 
 * recharge while PH2 is low
-XM1 boost_top    GATE VDD boost_top sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ refills the cap well within PH1
+XM1 boost_top    GATE VDD boost_top sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ refills the cap during PH1
 XM2 boost_bottom PH2B VSS VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small, it briefly fights OUT at the end of PH2
 
 * gate line reset
@@ -27,7 +27,7 @@ XM5 GATE         pgate boost_top    boost_top sky130_fd_pr__pfet_01v8     W=6   
 XM6 pgate        GATE  VDD          VDD       sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42    $ weak so that XM7 wins at the start of PH2
 XM7 pgate        PH2   boost_bottom VSS       sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ starts the lift
 XM8 pgate        GATE  boost_bottom VSS       sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ keeps XM5 on above VDD - Vt
-XM9 boost_bottom GATE  OUT          VSS       sky130_fd_pr__nfet_01v8_lvt W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ lifts the cap in about 0.1 ns
+XM9 boost_bottom GATE  OUT          VSS       sky130_fd_pr__nfet_01v8_lvt W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ lifts the cap onto OUT
 
 .ends switches_boost
 
@@ -85,33 +85,36 @@ XMEN flip   EN       OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wtgn}  L=0.15 nf=1
 XBOOT OUT flip_gate PH2 PH2B VDD VSS switches_boost
 
 * unity feedback switch
-* The p side carries the switch at 1.05 V. The n side is kept small because
-* it conducts only at the fast corners.
+* The p side carries the switch at 1.05 V, and the n side conducts only at
+* the fast corners. A wider p device injects a code-dependent charge onto
+* the top plate, while a narrower one lets the sample loop ring at ss_cold.
 XDTP PH1EB VSS VSS VDD VDD top_p sky130_fd_sc_hd__buf_4
 XDTN PH1E  VSS VSS VDD VDD top_n sky130_fd_sc_hd__buf_2
-XMTP OUT top_p TOP VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=0.35 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06   $ 140 ohm at ss_cold, OTA loop pole above 100 MHz
-XMTN OUT top_n TOP VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+XMTP OUT top_p TOP VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32   $ 280 ohm at ss_cold, see above
+XMTN OUT top_n TOP VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 
 * binary groups
-* Sample switches give under 4 ns on every group and flip switches about
-* 80 ohm per 255 units, both at ss_cold with the cap-high unit.
+* Sample switches settle every group to within 1 uV in 45 ns and flip
+* switches keep every pole above 750 MHz, both at ss_cold with the cap-high
+* unit. Below about 1 um the lvt sample device loses strength to narrow-width
+* effects, so groups 4 and 5 are wider than their weight suggests.
 XGT  B_T  S_T  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
 XG0  B_0  S_0  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
 XG1  B_1  S_1  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
 XG2  B_2  S_2  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
-XG3  B_3  S_3  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wflip=0.45                       $ 8 units
-XG4  B_4  S_4  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=0.5  wrefn=0.42 wflip=0.9  $ 16 units
-XG5  B_5  S_5  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=1    wrefn=0.75 wflip=1.75 $ 32 units
-XG6  B_6  S_6  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=2    wrefn=1.5  wflip=3.5  $ 64 units
-XG7  B_7  S_7  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=4    wrefn=3    wflip=7    $ 126 units
-XG8A B_8A S_8A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=4    wrefn=3    wflip=7    $ 127 units
-XG8B B_8B S_8B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=4    wrefn=3    wflip=7    $ 127 units
-XG9A B_9A S_9A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=8    wrefn=6    wflip=14   $ 255 units
-XG9B B_9B S_9B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=8    wrefn=6    wflip=14   $ 255 units
+XG3  B_3  S_3  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wflip=0.6                        $ 8 units
+XG4  B_4  S_4  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=1    wrefn=1    wflip=0.9  $ 16 units
+XG5  B_5  S_5  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=1.5  wrefn=1.5  wflip=1.75 $ 32 units
+XG6  B_6  S_6  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=3    wrefn=2.25 wflip=3.5  $ 64 units
+XG7  B_7  S_7  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=6    wrefn=4.5  wflip=7    $ 126 units
+XG8A B_8A S_8A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=6    wrefn=4.5  wflip=7    $ 127 units
+XG8B B_8B S_8B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=6    wrefn=4.5  wflip=7    $ 127 units
+XG9A B_9A S_9A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=12   wrefn=9    wflip=14   $ 255 units
+XG9B B_9B S_9B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=12   wrefn=9    wflip=14   $ 255 units
 
 * trims
 * Every trim follows the select of its MSB, group A for bits 8 and 9.
-XT7_0 B_R7_0 S_7  R7_0 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim                              $ up to one unit
+XT7_0 B_R7_0 S_7  R7_0 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT7_1 B_R7_1 S_7  R7_1 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT7_2 B_R7_2 S_7  R7_2 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT7_3 B_R7_3 S_7  R7_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1 wtgp=4 wtgn=2      $ two units
@@ -161,9 +164,9 @@ XHN VDD VSS VREFP VREFN TOPN OUTM PH1 PH1B PH1E PH1EB PH2 PH2B
 + switches_half
 
 * top-plate short
-XDSP PH1SB VSS VSS VDD VDD short_p sky130_fd_sc_hd__buf_2
-XDSN PH1S  VSS VSS VDD VDD short_n sky130_fd_sc_hd__buf_1
-XMSP TOPP short_p TOPN VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74   $ 420 ohm, halves the differential top voltage in about 2 ns
-XMSN TOPP short_n TOPN VSS sky130_fd_pr__nfet_01v8_lvt W=4  L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XDSP PH1SB VSS VSS VDD VDD short_p sky130_fd_sc_hd__buf_4
+XDSN PH1S  VSS VSS VDD VDD short_n sky130_fd_sc_hd__buf_2
+XMSP TOPP short_p TOPN VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9   $ 210 ohm at ss_cold, clears the top plates within PH1S
+XMSN TOPP short_n TOPN VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 
 .ends switches

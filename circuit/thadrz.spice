@@ -98,56 +98,56 @@ alogic_out [dSP_T dSP_0 dSP_1 dSP_2 dSP_3 dSP_4 dSP_5 dSP_6 dSP_7 dSP_8A
 + L_RN7_2 L_RN7_3 L_RN8_0 L_RN8_1 L_RN8_2 L_RN8_3 L_RN9_0 L_RN9_1 L_RN9_2
 + L_RN9_3 L_CMP_EN L_CAL_DONE] to_analog
 
-xb_SP_T      L_SP_T      VSS VSS VDD VDD SP_T      sky130_fd_sc_hd__buf_2
-xb_SP_0      L_SP_0      VSS VSS VDD VDD SP_0      sky130_fd_sc_hd__buf_2
-xb_SP_1      L_SP_1      VSS VSS VDD VDD SP_1      sky130_fd_sc_hd__buf_2
-xb_SP_2      L_SP_2      VSS VSS VDD VDD SP_2      sky130_fd_sc_hd__buf_2
-xb_SP_3      L_SP_3      VSS VSS VDD VDD SP_3      sky130_fd_sc_hd__buf_2
-xb_SP_4      L_SP_4      VSS VSS VDD VDD SP_4      sky130_fd_sc_hd__buf_2
-xb_SP_5      L_SP_5      VSS VSS VDD VDD SP_5      sky130_fd_sc_hd__buf_2
-xb_SP_6      L_SP_6      VSS VSS VDD VDD SP_6      sky130_fd_sc_hd__buf_2
-xb_SP_7      L_SP_7      VSS VSS VDD VDD SP_7      sky130_fd_sc_hd__buf_2
-xb_SP_8A     L_SP_8A     VSS VSS VDD VDD SP_8A     sky130_fd_sc_hd__buf_2
-xb_SP_8B     L_SP_8B     VSS VSS VDD VDD SP_8B     sky130_fd_sc_hd__buf_2
-xb_SP_9A     L_SP_9A     VSS VSS VDD VDD SP_9A     sky130_fd_sc_hd__buf_2
-xb_SP_9B     L_SP_9B     VSS VSS VDD VDD SP_9B     sky130_fd_sc_hd__buf_2
-xb_SN_T      L_SN_T      VSS VSS VDD VDD SN_T      sky130_fd_sc_hd__buf_2
-xb_SN_0      L_SN_0      VSS VSS VDD VDD SN_0      sky130_fd_sc_hd__buf_2
-xb_SN_1      L_SN_1      VSS VSS VDD VDD SN_1      sky130_fd_sc_hd__buf_2
-xb_SN_2      L_SN_2      VSS VSS VDD VDD SN_2      sky130_fd_sc_hd__buf_2
-xb_SN_3      L_SN_3      VSS VSS VDD VDD SN_3      sky130_fd_sc_hd__buf_2
-xb_SN_4      L_SN_4      VSS VSS VDD VDD SN_4      sky130_fd_sc_hd__buf_2
-xb_SN_5      L_SN_5      VSS VSS VDD VDD SN_5      sky130_fd_sc_hd__buf_2
-xb_SN_6      L_SN_6      VSS VSS VDD VDD SN_6      sky130_fd_sc_hd__buf_2
-xb_SN_7      L_SN_7      VSS VSS VDD VDD SN_7      sky130_fd_sc_hd__buf_2
-xb_SN_8A     L_SN_8A     VSS VSS VDD VDD SN_8A     sky130_fd_sc_hd__buf_2
-xb_SN_8B     L_SN_8B     VSS VSS VDD VDD SN_8B     sky130_fd_sc_hd__buf_2
-xb_SN_9A     L_SN_9A     VSS VSS VDD VDD SN_9A     sky130_fd_sc_hd__buf_2
-xb_SN_9B     L_SN_9B     VSS VSS VDD VDD SN_9B     sky130_fd_sc_hd__buf_2
-xb_RP7_0     L_RP7_0     VSS VSS VDD VDD RP7_0     sky130_fd_sc_hd__buf_2
-xb_RP7_1     L_RP7_1     VSS VSS VDD VDD RP7_1     sky130_fd_sc_hd__buf_2
-xb_RP7_2     L_RP7_2     VSS VSS VDD VDD RP7_2     sky130_fd_sc_hd__buf_2
-xb_RP7_3     L_RP7_3     VSS VSS VDD VDD RP7_3     sky130_fd_sc_hd__buf_2
-xb_RP8_0     L_RP8_0     VSS VSS VDD VDD RP8_0     sky130_fd_sc_hd__buf_2
-xb_RP8_1     L_RP8_1     VSS VSS VDD VDD RP8_1     sky130_fd_sc_hd__buf_2
-xb_RP8_2     L_RP8_2     VSS VSS VDD VDD RP8_2     sky130_fd_sc_hd__buf_2
-xb_RP8_3     L_RP8_3     VSS VSS VDD VDD RP8_3     sky130_fd_sc_hd__buf_2
-xb_RP9_0     L_RP9_0     VSS VSS VDD VDD RP9_0     sky130_fd_sc_hd__buf_2
-xb_RP9_1     L_RP9_1     VSS VSS VDD VDD RP9_1     sky130_fd_sc_hd__buf_2
-xb_RP9_2     L_RP9_2     VSS VSS VDD VDD RP9_2     sky130_fd_sc_hd__buf_2
-xb_RP9_3     L_RP9_3     VSS VSS VDD VDD RP9_3     sky130_fd_sc_hd__buf_2
-xb_RN7_0     L_RN7_0     VSS VSS VDD VDD RN7_0     sky130_fd_sc_hd__buf_2
-xb_RN7_1     L_RN7_1     VSS VSS VDD VDD RN7_1     sky130_fd_sc_hd__buf_2
-xb_RN7_2     L_RN7_2     VSS VSS VDD VDD RN7_2     sky130_fd_sc_hd__buf_2
-xb_RN7_3     L_RN7_3     VSS VSS VDD VDD RN7_3     sky130_fd_sc_hd__buf_2
-xb_RN8_0     L_RN8_0     VSS VSS VDD VDD RN8_0     sky130_fd_sc_hd__buf_2
-xb_RN8_1     L_RN8_1     VSS VSS VDD VDD RN8_1     sky130_fd_sc_hd__buf_2
-xb_RN8_2     L_RN8_2     VSS VSS VDD VDD RN8_2     sky130_fd_sc_hd__buf_2
-xb_RN8_3     L_RN8_3     VSS VSS VDD VDD RN8_3     sky130_fd_sc_hd__buf_2
-xb_RN9_0     L_RN9_0     VSS VSS VDD VDD RN9_0     sky130_fd_sc_hd__buf_2
-xb_RN9_1     L_RN9_1     VSS VSS VDD VDD RN9_1     sky130_fd_sc_hd__buf_2
-xb_RN9_2     L_RN9_2     VSS VSS VDD VDD RN9_2     sky130_fd_sc_hd__buf_2
-xb_RN9_3     L_RN9_3     VSS VSS VDD VDD RN9_3     sky130_fd_sc_hd__buf_2
-xb_CMP_EN    L_CMP_EN    VSS VSS VDD VDD CMP_EN    sky130_fd_sc_hd__buf_2
-xb_CAL_DONE  L_CAL_DONE  VSS VSS VDD VDD CAL_DONE  sky130_fd_sc_hd__buf_2
+xb_SP_T      L_SP_T      VSS VSS VDD VDD SP_T      sky130_fd_sc_hd__buf_1
+xb_SP_0      L_SP_0      VSS VSS VDD VDD SP_0      sky130_fd_sc_hd__buf_1
+xb_SP_1      L_SP_1      VSS VSS VDD VDD SP_1      sky130_fd_sc_hd__buf_1
+xb_SP_2      L_SP_2      VSS VSS VDD VDD SP_2      sky130_fd_sc_hd__buf_1
+xb_SP_3      L_SP_3      VSS VSS VDD VDD SP_3      sky130_fd_sc_hd__buf_1
+xb_SP_4      L_SP_4      VSS VSS VDD VDD SP_4      sky130_fd_sc_hd__buf_1
+xb_SP_5      L_SP_5      VSS VSS VDD VDD SP_5      sky130_fd_sc_hd__buf_1
+xb_SP_6      L_SP_6      VSS VSS VDD VDD SP_6      sky130_fd_sc_hd__buf_1
+xb_SP_7      L_SP_7      VSS VSS VDD VDD SP_7      sky130_fd_sc_hd__buf_1
+xb_SP_8A     L_SP_8A     VSS VSS VDD VDD SP_8A     sky130_fd_sc_hd__buf_1
+xb_SP_8B     L_SP_8B     VSS VSS VDD VDD SP_8B     sky130_fd_sc_hd__buf_1
+xb_SP_9A     L_SP_9A     VSS VSS VDD VDD SP_9A     sky130_fd_sc_hd__buf_1
+xb_SP_9B     L_SP_9B     VSS VSS VDD VDD SP_9B     sky130_fd_sc_hd__buf_1
+xb_SN_T      L_SN_T      VSS VSS VDD VDD SN_T      sky130_fd_sc_hd__buf_1
+xb_SN_0      L_SN_0      VSS VSS VDD VDD SN_0      sky130_fd_sc_hd__buf_1
+xb_SN_1      L_SN_1      VSS VSS VDD VDD SN_1      sky130_fd_sc_hd__buf_1
+xb_SN_2      L_SN_2      VSS VSS VDD VDD SN_2      sky130_fd_sc_hd__buf_1
+xb_SN_3      L_SN_3      VSS VSS VDD VDD SN_3      sky130_fd_sc_hd__buf_1
+xb_SN_4      L_SN_4      VSS VSS VDD VDD SN_4      sky130_fd_sc_hd__buf_1
+xb_SN_5      L_SN_5      VSS VSS VDD VDD SN_5      sky130_fd_sc_hd__buf_1
+xb_SN_6      L_SN_6      VSS VSS VDD VDD SN_6      sky130_fd_sc_hd__buf_1
+xb_SN_7      L_SN_7      VSS VSS VDD VDD SN_7      sky130_fd_sc_hd__buf_1
+xb_SN_8A     L_SN_8A     VSS VSS VDD VDD SN_8A     sky130_fd_sc_hd__buf_1
+xb_SN_8B     L_SN_8B     VSS VSS VDD VDD SN_8B     sky130_fd_sc_hd__buf_1
+xb_SN_9A     L_SN_9A     VSS VSS VDD VDD SN_9A     sky130_fd_sc_hd__buf_1
+xb_SN_9B     L_SN_9B     VSS VSS VDD VDD SN_9B     sky130_fd_sc_hd__buf_1
+xb_RP7_0     L_RP7_0     VSS VSS VDD VDD RP7_0     sky130_fd_sc_hd__buf_1
+xb_RP7_1     L_RP7_1     VSS VSS VDD VDD RP7_1     sky130_fd_sc_hd__buf_1
+xb_RP7_2     L_RP7_2     VSS VSS VDD VDD RP7_2     sky130_fd_sc_hd__buf_1
+xb_RP7_3     L_RP7_3     VSS VSS VDD VDD RP7_3     sky130_fd_sc_hd__buf_1
+xb_RP8_0     L_RP8_0     VSS VSS VDD VDD RP8_0     sky130_fd_sc_hd__buf_1
+xb_RP8_1     L_RP8_1     VSS VSS VDD VDD RP8_1     sky130_fd_sc_hd__buf_1
+xb_RP8_2     L_RP8_2     VSS VSS VDD VDD RP8_2     sky130_fd_sc_hd__buf_1
+xb_RP8_3     L_RP8_3     VSS VSS VDD VDD RP8_3     sky130_fd_sc_hd__buf_1
+xb_RP9_0     L_RP9_0     VSS VSS VDD VDD RP9_0     sky130_fd_sc_hd__buf_1
+xb_RP9_1     L_RP9_1     VSS VSS VDD VDD RP9_1     sky130_fd_sc_hd__buf_1
+xb_RP9_2     L_RP9_2     VSS VSS VDD VDD RP9_2     sky130_fd_sc_hd__buf_1
+xb_RP9_3     L_RP9_3     VSS VSS VDD VDD RP9_3     sky130_fd_sc_hd__buf_1
+xb_RN7_0     L_RN7_0     VSS VSS VDD VDD RN7_0     sky130_fd_sc_hd__buf_1
+xb_RN7_1     L_RN7_1     VSS VSS VDD VDD RN7_1     sky130_fd_sc_hd__buf_1
+xb_RN7_2     L_RN7_2     VSS VSS VDD VDD RN7_2     sky130_fd_sc_hd__buf_1
+xb_RN7_3     L_RN7_3     VSS VSS VDD VDD RN7_3     sky130_fd_sc_hd__buf_1
+xb_RN8_0     L_RN8_0     VSS VSS VDD VDD RN8_0     sky130_fd_sc_hd__buf_1
+xb_RN8_1     L_RN8_1     VSS VSS VDD VDD RN8_1     sky130_fd_sc_hd__buf_1
+xb_RN8_2     L_RN8_2     VSS VSS VDD VDD RN8_2     sky130_fd_sc_hd__buf_1
+xb_RN8_3     L_RN8_3     VSS VSS VDD VDD RN8_3     sky130_fd_sc_hd__buf_1
+xb_RN9_0     L_RN9_0     VSS VSS VDD VDD RN9_0     sky130_fd_sc_hd__buf_1
+xb_RN9_1     L_RN9_1     VSS VSS VDD VDD RN9_1     sky130_fd_sc_hd__buf_1
+xb_RN9_2     L_RN9_2     VSS VSS VDD VDD RN9_2     sky130_fd_sc_hd__buf_1
+xb_RN9_3     L_RN9_3     VSS VSS VDD VDD RN9_3     sky130_fd_sc_hd__buf_1
+xb_CMP_EN    L_CMP_EN    VSS VSS VDD VDD CMP_EN    sky130_fd_sc_hd__buf_1
+xb_CAL_DONE  L_CAL_DONE  VSS VSS VDD VDD CAL_DONE  sky130_fd_sc_hd__buf_1
 .ends thadrz

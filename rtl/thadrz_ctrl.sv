@@ -66,7 +66,12 @@ module thadrz_ctrl #(
     assign code_sum   = {1'b0, first_code} + {1'b0, next_code} + 5'd1;
     assign upper_half = (code_sum[4:1] == 4'd15 && code_sum[0]) ? 4'd15 : code_sum[4:1] + {3'b0, code_sum[0]};
 
-    // Data register and calibration sequence
+    // Data register
+    // Left out of the reset, because conversion goes on while RST_N is low.
+    always_ff @(negedge clk)
+        data_q <= data;
+
+    // Calibration sequence
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= WAITING;
@@ -78,14 +83,11 @@ module thadrz_ctrl #(
             first_code <= '0;
             age        <= '0;
             votes      <= '0;
-            data_q     <= '0;
             for (int i = 0; i < 3; i++) begin
                 code_p[i] <= MID_CODE;
                 code_n[i] <= MID_CODE;
             end
         end else begin
-            data_q <= data;
-
             case (state)
                 WAITING:
                     if (wait_count == 5'(WAIT_CYCLES - 1)) state <= SEARCH;

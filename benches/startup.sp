@@ -1,0 +1,50 @@
+startup  Core start-up from a supply ramp with the clock running
+
+.include ../circuit/thadrz.spice
+
+*------------------------------------------------------------------------------
+* Supply ramp, references and bias already present
+*------------------------------------------------------------------------------
+vdd   vdd 0 pwl(0 0 1u {vdd})
+vrefp refp_source 0 {vrefp}
+rrefp refp_source refp 1
+crefp refp 0 100n
+vrefn refn_source 0 {vrefn}
+rrefn refn_source refn 1
+crefn refn 0 100n
+vbias_supply bias_supply 0 pwl(0 0 1u {vdd})
+ibias bias_supply ibias 10u
+dclamp ibias bias_supply clamp
+.model clamp d(is=1e-14)
+
+* Clock and selects follow the supply, as the driving logic would
+bclk clk_source 0 v=v(vdd)*(v(clk_phase)>0.5)
+vclk_phase clk_phase 0 pulse(0 1 50n 0.5n 0.5n 49.5n 100n)
+rclk clk_source clk 50
+vlow low 0 0
+
+*------------------------------------------------------------------------------
+* Core, code 512, trims at mid-code
+*------------------------------------------------------------------------------
+xdut vdd 0 refp refn ibias clk outp outn low cmp
++ low low low low low low low low low low low vdd vdd
++ low vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd low low
++ low low low vdd low low low vdd low low low vdd
++ low low low vdd low low low vdd low low low vdd
++ thadrz_core
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.option klu bypass=1
+.tran 1n 5.1u
+
+*------------------------------------------------------------------------------
+* OTA output common mode at the end of the sample phase, 2 us after the ramp
+* and 4 us after it
+*------------------------------------------------------------------------------
+.meas tran cm_early find par('(v(xdut.otap)+v(xdut.otam))/2') at=3045n
+.meas tran cm_late  find par('(v(xdut.otap)+v(xdut.otam))/2') at=5045n
+.meas tran vcm_late find v(xdut.vcm) at=5045n
+.meas tran cm_error_mv param='abs(cm_early-cm_late)*1000'
+.meas tran cm_offset_mv param='(cm_late-vcm_late)*1000'
+.end
