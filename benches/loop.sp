@@ -24,6 +24,9 @@ vhigh high 0 {vdd}
 *------------------------------------------------------------------------------
 * Core, assembled block by block so that each loop can be broken
 *------------------------------------------------------------------------------
+* The OTA file is read for its ota_core and cmfb parts.
+.include ../circuit/ota.spice
+
 xbias   vdd 0 ibias refp refn vcm vbn vbp vcasn vcasp bias
 xclock  vdd 0 clk ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b clkd2 clkd2b strobe strobeb clockgen
 xota    vdd 0 ota_inp ota_inm otap otam vbn vbp vcasn vcasp cmfb_in ota_core
@@ -56,6 +59,14 @@ cloadn outn 0 2p
 ldc_p otap ota_inm 1G
 ldc_n otam ota_inp 1G
 
+* DC cannot hold the bootstrap charge, so the flip gate lines are pulled
+* to their PH2 level, 0.9 VDD above each OTA output as the transient shows.
+* 100 MOhm leaves the reset free to hold them at ground in the sample phase.
+vboot_p boot_p otap dc '0.9*vdd'
+vboot_n boot_n otam dc '0.9*vdd'
+rboot_p boot_p xswitch.xhp.flip_gate 100Meg
+rboot_n boot_n xswitch.xhn.flip_gate 100Meg
+
 *------------------------------------------------------------------------------
 * Loop breaks (Tian probes)
 *------------------------------------------------------------------------------
@@ -63,9 +74,9 @@ ldc_n otam ota_inp 1G
 vdiff_p topp jp dc 0 ac 0
 vsense_p jp ota_inm dc 0
 idiff_p 0 jp dc 0 ac 0
-vdiff_n topn jn dc 0 ac 0
+vdiff_n topn jn dc 0 ac 0 180
 vsense_n jn ota_inp dc 0
-idiff_n 0 jn dc 0 ac 0
+idiff_n 0 jn dc 0 ac 0 180
 
 * Common mode: between the CMFB amplifier and the folding sources
 vcm_break cmfb_out jc dc 0 ac 0
@@ -77,12 +88,12 @@ set noaskquit
 
 * Flip phase, differential
 alter vdiff_p acmag=1
-alter vdiff_n acmag=1 acphase=180
+alter vdiff_n acmag=1
 ac dec 20 1k 10G
 alter vdiff_p acmag=0
 alter vdiff_n acmag=0
 alter idiff_p acmag=1
-alter idiff_n acmag=1 acphase=180
+alter idiff_n acmag=1
 ac dec 20 1k 10G
 let tv = -ac1.v(topp)/ac1.v(ota_inm)
 let ti = -ac2.i(vdiff_p)/ac2.i(vsense_p)
@@ -120,12 +131,12 @@ alter icm_break acmag=0
 * Sample phase, differential
 alter vclk dc=0
 alter vdiff_p acmag=1
-alter vdiff_n acmag=1 acphase=180
+alter vdiff_n acmag=1
 ac dec 20 1k 10G
 alter vdiff_p acmag=0
 alter vdiff_n acmag=0
 alter idiff_p acmag=1
-alter idiff_n acmag=1 acphase=180
+alter idiff_n acmag=1
 ac dec 20 1k 10G
 let tv = -ac5.v(topp)/ac5.v(ota_inm)
 let ti = -ac6.i(vdiff_p)/ac6.i(vsense_p)

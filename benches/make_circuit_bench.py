@@ -47,8 +47,9 @@ def conversion_measures(codes):
             assert codes[period] == code
             delay = f"td={period * PERIOD_NS + 55}n"
             edge = "v(xdut.xcore.clkd2)=vdd/2"
-            lines.append(f".meas tran {block}_p{code} find v(outp) when {edge} fall=1 {delay}")
-            lines.append(f".meas tran {block}_m{code} find v(outn) when {edge} fall=1 {delay}")
+            start = "v(xdut.xcore.clkd2)='0.9*vdd'"
+            lines.append(f".meas tran {block}_p{code} find v(outp) when {start} fall=1 {delay}")
+            lines.append(f".meas tran {block}_m{code} find v(outn) when {start} fall=1 {delay}")
             if block == "cal":
                 for phase, word in (("rise", "rise"), ("fall", "fall")):
                     for side, node in (("p", "otap"), ("m", "otam")):
@@ -100,8 +101,10 @@ def main():
         "ccal cal_done 0 10f",
         "",
         "* KLU, device bypass and a 1 ns step limit took a 400 ns run of the core",
-        "* from 181 s to 50 s of CPU.",
-        ".option klu bypass=1",
+        "* from 181 s to 50 s of CPU. Gear integration is used because the",
+        "* trapezoidal rule rang by about 2 mV on the outputs at clock breakpoints.",
+        "* ngspice lowers TRTOL to 1 for XSPICE devices; xtrtol keeps the default.",
+        ".option klu bypass=1 method=gear xtrtol=7",
         f".tran 1n {stop}n",
         "",
         "* Calibration time",
@@ -109,7 +112,8 @@ def main():
         ".meas tran t_done when v(cal_done)=vdd/2 rise=1",
         f".meas tran cal_cycles param='(t_done-t_release)/{PERIOD_NS}n'",
         "",
-        "* Levels at the falling CLKd2 edge",
+        "* Levels where the falling CLKd2 edge starts, before the return-to-zero",
+        "* switches turn on",
         *conversion_measures(codes),
         "",
         "* Supply and reference currents after calibration",

@@ -4,7 +4,7 @@ noise  Output and decision noise in the flip phase, from .noise plus kT/C
 * Supplies, references, bias
 *------------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
-vrefp refp_source 0 {vrefp}
+vrefp refp_source 0 dc {vrefp} ac 0
 rrefp refp_source refp 1
 crefp refp 0 100n
 vrefn refn_source 0 {vrefn}
@@ -32,7 +32,7 @@ xcomp   vdd 0 cmp_inp cmp_inm vcm vbn ph1 ph1b ph2 ph2b strobe strobeb high cmp 
 
 * Test sources at the comparator inputs give the gain to the latch
 vtest_p cmp_inp otap dc 0 ac 0
-vtest_m cmp_inm otam dc 0 ac 0
+vtest_m cmp_inm otam dc 0 ac 0 180
 xswitch vdd 0 refp refn topp topn otap otam ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b
 + low low low low low low low low low low low high high
 + low high high high high high high high high high high low low
@@ -56,6 +56,11 @@ cloadn outn 0 2p
 * open above a few hertz, where the noise is integrated.
 ldc_p otap topp 1G
 ldc_n otam topn 1G
+
+* DC cannot hold the bootstrap charge, so the flip gate lines sit at their
+* PH2 level, 0.9 VDD above each OTA output, as the transient shows.
+vboot_p xswitch.xhp.flip_gate otap dc '0.9*vdd'
+vboot_n xswitch.xhn.flip_gate otam dc '0.9*vdd'
 
 * The comparator's offset-storage nodes float in PH2 as well
 rstore_2p xcomp.g2p vcm 1G
@@ -96,15 +101,16 @@ print ota_flip_uv
 * Comparator gain from the OTA outputs to the latch inputs, in band
 setplot ac1
 alter vtest_p acmag=0.5
-alter vtest_m acmag=0.5 acphase=180
+alter vtest_m acmag=0.5
 ac lin 1 1meg 1meg
 let comparator_gain = abs(v(xcomp.g3p)-v(xcomp.g3m))
 print comparator_gain
+set gain_text = "$&comparator_gain"
 
 * Noise at the latch inputs, referred back to the OTA outputs
 noise v(xcomp.g3p,xcomp.g3m) vrefp dec 20 1k 10G
 setplot noise6
-let decision_flip_uv = onoise_total*1e6/comparator_gain
+let decision_flip_uv = onoise_total*1e6/$gain_text
 print decision_flip_uv
 .endc
 .end

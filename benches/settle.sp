@@ -20,13 +20,14 @@ dclamp ibias bias_supply clamp
 *------------------------------------------------------------------------------
 * Clock
 *------------------------------------------------------------------------------
-* Six normal periods, then two whose flip phase is stretched to 450 ns so
-* that the outputs reach their final values before CLKd2 falls.
+* Six normal periods, then two whose flip phase is stretched to 150 ns so
+* that the outputs reach their final values before CLKd2 falls. A longer
+* stretch lets leakage through the off top-plate switches move the level.
 vclk clk_source 0 pwl(0 0
 + 50n 0 50.5n {vdd} 100n {vdd} 100.5n 0 150n 0 150.5n {vdd} 200n {vdd} 200.5n 0
 + 250n 0 250.5n {vdd} 300n {vdd} 300.5n 0 350n 0 350.5n {vdd} 400n {vdd} 400.5n 0
 + 450n 0 450.5n {vdd} 500n {vdd} 500.5n 0 550n 0 550.5n {vdd} 600n {vdd} 600.5n 0
-+ 650n 0 650.5n {vdd} 1100n {vdd} 1100.5n 0 1150n 0 1150.5n {vdd} 1600n {vdd} 1600.5n 0)
++ 650n 0 650.5n {vdd} 800n {vdd} 800.5n 0 850n 0 850.5n {vdd} 1000n {vdd} 1000.5n 0)
 rclk clk_source clk 50
 
 *------------------------------------------------------------------------------
@@ -38,7 +39,7 @@ rclk clk_source clk 50
 * and 7 (1023) give the final values.
 vcode code_source 0 pwl(0 0
 + 50n 0 50.5n {vdd} 150n {vdd} 150.5n 0 250n 0 250.5n {vdd} 350n {vdd} 350.5n 0
-+ 450n 0 450.5n {vdd} 550n {vdd} 550.5n 0 650n 0 650.5n {vdd} 1150n {vdd} 1150.5n 0)
++ 450n 0 450.5n {vdd} 550n {vdd} 550.5n 0 650n 0 650.5n {vdd} 850n {vdd} 850.5n 0)
 rcode code_source code 50
 xinvert code 0 0 vdd vdd code_b sky130_fd_sc_hd__inv_4
 vlow low 0 0
@@ -56,20 +57,25 @@ xdut vdd 0 refp refn ibias clk outp outn low cmp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.option klu bypass=1
-.tran 0.5n 1620n
+* Gear integration, since the trapezoidal rule rang at clock breakpoints.
+* Steps of 0.5 ns left errors of 0.7 mV between periods; 0.1 ns steps
+* bring that under 0.1 mV.
+.option klu bypass=1 method=gear
+.tran 0.1n 1020n
 
 *------------------------------------------------------------------------------
 * Measures
 *------------------------------------------------------------------------------
-.meas tran p_up    find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=560n
-.meas tran m_up    find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=560n
-.meas tran p_down  find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=460n
-.meas tran m_down  find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=460n
-.meas tran p_upf   find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=1500n
-.meas tran m_upf   find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=1500n
-.meas tran p_downf find v(outp) when v(xdut.clkd2)=vdd/2 fall=1 td=1000n
-.meas tran m_downf find v(outn) when v(xdut.clkd2)=vdd/2 fall=1 td=1000n
+* Outputs are taken where the falling CLKd2 edge starts, before the
+* return-to-zero switches turn on.
+.meas tran p_up    find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=560n
+.meas tran m_up    find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=560n
+.meas tran p_down  find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=460n
+.meas tran m_down  find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=460n
+.meas tran p_upf   find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=950n
+.meas tran m_upf   find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=950n
+.meas tran p_downf find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=750n
+.meas tran m_downf find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=750n
 .meas tran lsb_v param='((p_upf-m_upf)-(p_downf-m_downf))/1023'
 .meas tran error_up   param='abs((p_up-m_up)-(p_upf-m_upf))/lsb_v'
 .meas tran error_down param='abs((p_down-m_down)-(p_downf-m_downf))/lsb_v'

@@ -35,16 +35,15 @@ xdut vdd 0 refp refn ibias clk outp outn low cmp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.option klu bypass=1
-.tran 1n 5.1u
+* Gear integration, since the trapezoidal rule rang at clock breakpoints
+.option klu bypass=1 method=gear
+.tran 1n 3.1u
 
 *------------------------------------------------------------------------------
-* OTA output common mode at the end of the sample phase, 2 us after the ramp
-* and 4 us after it
+* OTA output common mode against VCM at the end of the sample phase, 2 us
+* after the ramp
 *------------------------------------------------------------------------------
-.meas tran cm_early find par('(v(xdut.otap)+v(xdut.otam))/2') at=3045n
-.meas tran cm_late  find par('(v(xdut.otap)+v(xdut.otam))/2') at=5045n
-.meas tran vcm_late find v(xdut.vcm) at=5045n
-.meas tran cm_error_mv param='abs(cm_early-cm_late)*1000'
-.meas tran cm_offset_mv param='(cm_late-vcm_late)*1000'
+.meas tran cm_early  find par('(v(xdut.otap)+v(xdut.otam))/2') at=3045n
+.meas tran vcm_early find v(xdut.vcm) at=3045n
+.meas tran cm_error_mv param='abs(cm_early-vcm_early)*1000'
 .end

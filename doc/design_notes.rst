@@ -1,0 +1,105 @@
+=====================================
+thadrz design notes
+=====================================
+
+1  Design failures
+==================
+
+Each failure met while building the first cut is listed below with its cause
+and fix. Figures name the run that gave them and come from the schematic.
+
+1.1  Logic co-simulation
+------------------------
+
+Outputs above bit 31 read wrongly
+   ngspice's Verilator shim tests output bits with a 32-bit mask, so a
+   52-bit output vector returned the low word twice. The logic now runs in
+   two wrappers of 26 output bits each (``rtl/ctrl_select.v`` and
+   ``rtl/ctrl_trim.v``), each holding the same state machine fed by the
+   same inputs.
+
+Both wrappers ran one library's code
+   The two shared libraries define the same Verilator classes, and ngspice
+   bound the second instance to the first library's symbols, so the trim
+   outputs carried the switch selects. The Makefile links each library
+   again with ``-Bsymbolic``.
+
+Missing logic library passed silently
+   ngspice only warns when a d_cosim library cannot be opened and then runs
+   with the outputs low. The circuit bench measures the time to CAL_DONE,
+   and that measure fails when the logic does not run.
+
+No conversion under reset
+   The data register sat in the reset branch, so every code converted as 0
+   while RST_N was low. The register is now outside the reset.
+
+Port order of d_cosim
+   The first node of a d_cosim port list is the top bit of the vector. The
+   port lists in ``circuit/thadrz.spice`` are written top bit first.
+
+1.2  Simulation time and accuracy
+---------------------------------
+
+Clock generator delay chains
+   The first clock generator built its 16 ns and 8 ns delays from chains of
+   42 and 22 delay cells, 950 transistors in all, which dominated the run
+   time. Poly-resistor and MIM RC delays with a tri-state reset replace
+   them, for about 270 transistors with the same edge order. Over tt,
+   ss_cold and ff_hot the CLKd2 delay is 15.9, 20.0 and 12.9 ns.
+
+Time steps forced by XSPICE
+   ngspice lowers the transient tolerance TRTOL from 7 to 1 when XSPICE
+   devices are present, which quadrupled the time points of the whole
+   circuit. ``xtrtol=7`` restores the default.
+
+Trapezoidal ringing
+   With the trapezoidal rule the buffer outputs moved by about 2 mV at clock
+   breakpoints before any switch changed. Gear integration removes it.
+
+Step size
+   In the settle bench, 0.5 ns steps left 0.7 mV between two conversions of
+   the same code, while 0.1 ns steps left 0.02 mV. The settle bench uses
+   0.1 ns steps.
+
+1.3  Benches
+------------
+
+Sampling during the return to zero
+   Levels read at the 50 % point of the falling CLKd2 edge caught the
+   return-to-zero switches turning on. The benches now read the outputs at
+   the 90 % point, where the edge starts.
+
+Differential loop break
+   ``alter`` does not change the AC phase of a source, so both Tian probes
+   injected in phase and the differential loop gain read -24 dB. The phase
+   is now set on the source line.
+
+Loop bench subcircuits
+   The loop bench breaks the common-mode loop between the CMFB amplifier
+   and the folding sources, so the OTA file holds ``ota_core`` and ``cmfb``
+   as its own subcircuits and the bench reads that file.
+
+1.4  Blocks
+-----------
+
+OTA and bias
+   Regular pfets have a threshold near 1.0 V at L of 0.3 um and above, so
+   the PMOS sources were sized for a source-gate voltage of 1.05 V. The
+   first VCASP diode left the PMOS sources in triode with the output common
+   mode 82 mV low, which a narrower diode fixed. A further 32 mV of common-
+   mode error came from a starved CMFB mirror and NMOS sinks at 0.2 V, and
+   was cut to 6.5 mV by raising VCASN to 1.17 V and the CMFB current.
+
+Comparator
+   Regular-threshold input and reset switches were nearly off at 1.05 V.
+   lvt devices and an overload clear at the start of PH1 removed a 2 mV
+   memory of a 0.5 V input. Band-limit capacitors are switched out during
+   PH1 so that offset storage settles. A NAND SR latch loaded the latch
+   outputs unequally and gave 20 to 30 uV of hysteresis, which equal
+   inverter buffers and a NOR latch removed.
+
+Switches
+   A 96 um top-plate switch injected code-dependent charge (0.32 LSB of gain
+   error) and a 32 um one let the sample loop ring (0.38 LSB of memory at
+   ss_cold), so it is 48 um. Narrow lvt sampling devices lose strength below
+   about 1 um, so groups 4 and 5 are wider than their weight.
