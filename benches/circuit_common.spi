@@ -67,72 +67,72 @@ ccal cal_done 0 10f
 .meas tran t_done when v(cal_done)=vdd/2 rise=1
 .meas tran cal_cycles param='(t_done-t_release)/100n'
 
-* Levels where the falling CLKd2 edge starts, before the return-to-zero
-* switches turn on
-.meas tran pre_p0 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=355n
-.meas tran pre_m0 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=355n
-.meas tran pre_p1023 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=555n
-.meas tran pre_m1023 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=555n
-.meas tran pre_p127 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=755n
-.meas tran pre_m127 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=755n
-.meas tran pre_p128 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=955n
-.meas tran pre_m128 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=955n
-.meas tran pre_p255 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1155n
-.meas tran pre_m255 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1155n
-.meas tran pre_p256 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1355n
-.meas tran pre_m256 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1355n
-.meas tran pre_p511 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1555n
-.meas tran pre_m511 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1555n
-.meas tran pre_p512 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1755n
-.meas tran pre_m512 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=1755n
-.meas tran cal_p0 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=11455n
-.meas tran cal_m0 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=11455n
+* Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the
+* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls
+.meas tran pre_p0 find v(outp) at=399.5n
+.meas tran pre_m0 find v(outn) at=399.5n
+.meas tran pre_p1023 find v(outp) at=599.5n
+.meas tran pre_m1023 find v(outn) at=599.5n
+.meas tran pre_p127 find v(outp) at=799.5n
+.meas tran pre_m127 find v(outn) at=799.5n
+.meas tran pre_p128 find v(outp) at=999.5n
+.meas tran pre_m128 find v(outn) at=999.5n
+.meas tran pre_p255 find v(outp) at=1199.5n
+.meas tran pre_m255 find v(outn) at=1199.5n
+.meas tran pre_p256 find v(outp) at=1399.5n
+.meas tran pre_m256 find v(outn) at=1399.5n
+.meas tran pre_p511 find v(outp) at=1599.5n
+.meas tran pre_m511 find v(outn) at=1599.5n
+.meas tran pre_p512 find v(outp) at=1799.5n
+.meas tran pre_m512 find v(outn) at=1799.5n
+.meas tran cal_p0 find v(outp) at=11499.5n
+.meas tran cal_m0 find v(outn) at=11499.5n
 .meas tran ota_rise_p0 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=11455n
+.meas tran ota_fall_p0 find v(xdut.xcore.otap) at=11499.5n
 .meas tran ota_rise_m0 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=11455n
-.meas tran ota_fall_p0 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=11455n
-.meas tran ota_fall_m0 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=11455n
-.meas tran cal_p1023 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=11655n
-.meas tran cal_m1023 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=11655n
+.meas tran ota_fall_m0 find v(xdut.xcore.otam) at=11499.5n
+.meas tran cal_p1023 find v(outp) at=11699.5n
+.meas tran cal_m1023 find v(outn) at=11699.5n
 .meas tran ota_rise_p1023 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=11655n
+.meas tran ota_fall_p1023 find v(xdut.xcore.otap) at=11699.5n
 .meas tran ota_rise_m1023 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=11655n
-.meas tran ota_fall_p1023 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=11655n
-.meas tran ota_fall_m1023 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=11655n
-.meas tran cal_p127 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=11855n
-.meas tran cal_m127 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=11855n
+.meas tran ota_fall_m1023 find v(xdut.xcore.otam) at=11699.5n
+.meas tran cal_p127 find v(outp) at=11899.5n
+.meas tran cal_m127 find v(outn) at=11899.5n
 .meas tran ota_rise_p127 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=11855n
+.meas tran ota_fall_p127 find v(xdut.xcore.otap) at=11899.5n
 .meas tran ota_rise_m127 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=11855n
-.meas tran ota_fall_p127 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=11855n
-.meas tran ota_fall_m127 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=11855n
-.meas tran cal_p128 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12055n
-.meas tran cal_m128 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12055n
+.meas tran ota_fall_m127 find v(xdut.xcore.otam) at=11899.5n
+.meas tran cal_p128 find v(outp) at=12099.5n
+.meas tran cal_m128 find v(outn) at=12099.5n
 .meas tran ota_rise_p128 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12055n
+.meas tran ota_fall_p128 find v(xdut.xcore.otap) at=12099.5n
 .meas tran ota_rise_m128 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12055n
-.meas tran ota_fall_p128 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12055n
-.meas tran ota_fall_m128 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12055n
-.meas tran cal_p255 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12255n
-.meas tran cal_m255 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12255n
+.meas tran ota_fall_m128 find v(xdut.xcore.otam) at=12099.5n
+.meas tran cal_p255 find v(outp) at=12299.5n
+.meas tran cal_m255 find v(outn) at=12299.5n
 .meas tran ota_rise_p255 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12255n
+.meas tran ota_fall_p255 find v(xdut.xcore.otap) at=12299.5n
 .meas tran ota_rise_m255 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12255n
-.meas tran ota_fall_p255 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12255n
-.meas tran ota_fall_m255 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12255n
-.meas tran cal_p256 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12455n
-.meas tran cal_m256 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12455n
+.meas tran ota_fall_m255 find v(xdut.xcore.otam) at=12299.5n
+.meas tran cal_p256 find v(outp) at=12499.5n
+.meas tran cal_m256 find v(outn) at=12499.5n
 .meas tran ota_rise_p256 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12455n
+.meas tran ota_fall_p256 find v(xdut.xcore.otap) at=12499.5n
 .meas tran ota_rise_m256 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12455n
-.meas tran ota_fall_p256 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12455n
-.meas tran ota_fall_m256 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12455n
-.meas tran cal_p511 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12655n
-.meas tran cal_m511 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12655n
+.meas tran ota_fall_m256 find v(xdut.xcore.otam) at=12499.5n
+.meas tran cal_p511 find v(outp) at=12699.5n
+.meas tran cal_m511 find v(outn) at=12699.5n
 .meas tran ota_rise_p511 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12655n
+.meas tran ota_fall_p511 find v(xdut.xcore.otap) at=12699.5n
 .meas tran ota_rise_m511 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12655n
-.meas tran ota_fall_p511 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12655n
-.meas tran ota_fall_m511 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12655n
-.meas tran cal_p512 find v(outp) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12855n
-.meas tran cal_m512 find v(outn) when v(xdut.xcore.clkd2)='0.9*vdd' fall=1 td=12855n
+.meas tran ota_fall_m511 find v(xdut.xcore.otam) at=12699.5n
+.meas tran cal_p512 find v(outp) at=12899.5n
+.meas tran cal_m512 find v(outn) at=12899.5n
 .meas tran ota_rise_p512 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12855n
+.meas tran ota_fall_p512 find v(xdut.xcore.otap) at=12899.5n
 .meas tran ota_rise_m512 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 rise=1 td=12855n
-.meas tran ota_fall_p512 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12855n
-.meas tran ota_fall_m512 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)=vdd/2 fall=1 td=12855n
+.meas tran ota_fall_m512 find v(xdut.xcore.otam) at=12899.5n
 
 * Supply and reference currents after calibration
 .meas tran i_vdd avg i(vdd) from=11300n to=12900n

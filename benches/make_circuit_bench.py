@@ -47,13 +47,13 @@ def conversion_measures(codes):
             assert codes[period] == code
             delay = f"td={period * PERIOD_NS + 55}n"
             edge = "v(xdut.xcore.clkd2)=vdd/2"
-            start = "v(xdut.xcore.clkd2)='0.9*vdd'"
-            lines.append(f".meas tran {block}_p{code} find v(outp) when {start} fall=1 {delay}")
-            lines.append(f".meas tran {block}_m{code} find v(outn) when {start} fall=1 {delay}")
+            before = f"at={(period + 1) * PERIOD_NS - 0.5}n"
+            lines.append(f".meas tran {block}_p{code} find v(outp) {before}")
+            lines.append(f".meas tran {block}_m{code} find v(outn) {before}")
             if block == "cal":
-                for phase, word in (("rise", "rise"), ("fall", "fall")):
-                    for side, node in (("p", "otap"), ("m", "otam")):
-                        lines.append(f".meas tran ota_{phase}_{side}{code} find v(xdut.xcore.{node}) when {edge} {word}=1 {delay}")
+                for side, node in (("p", "otap"), ("m", "otam")):
+                    lines.append(f".meas tran ota_rise_{side}{code} find v(xdut.xcore.{node}) when {edge} rise=1 {delay}")
+                    lines.append(f".meas tran ota_fall_{side}{code} find v(xdut.xcore.{node}) {before}")
     return lines
 
 
@@ -112,8 +112,8 @@ def main():
         ".meas tran t_done when v(cal_done)=vdd/2 rise=1",
         f".meas tran cal_cycles param='(t_done-t_release)/{PERIOD_NS}n'",
         "",
-        "* Levels where the falling CLKd2 edge starts, before the return-to-zero",
-        "* switches turn on",
+        "* Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the",
+        "* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls",
         *conversion_measures(codes),
         "",
         "* Supply and reference currents after calibration",

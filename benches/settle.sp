@@ -21,8 +21,7 @@ dclamp ibias bias_supply clamp
 * Clock
 *------------------------------------------------------------------------------
 * Six normal periods, then two whose flip phase is stretched to 150 ns so
-* that the outputs reach their final values before CLKd2 falls. A longer
-* stretch lets leakage through the off top-plate switches move the level.
+* that the outputs reach their final values before CLKd2 falls.
 vclk clk_source 0 pwl(0 0
 + 50n 0 50.5n {vdd} 100n {vdd} 100.5n 0 150n 0 150.5n {vdd} 200n {vdd} 200.5n 0
 + 250n 0 250.5n {vdd} 300n {vdd} 300.5n 0 350n 0 350.5n {vdd} 400n {vdd} 400.5n 0
@@ -66,16 +65,18 @@ cloadn outn 0 2p
 *------------------------------------------------------------------------------
 * Measures
 *------------------------------------------------------------------------------
-* Outputs are taken where the falling CLKd2 edge starts, before the
-* return-to-zero switches turn on.
-.meas tran p_up    find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=560n
-.meas tran m_up    find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=560n
-.meas tran p_down  find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=460n
-.meas tran m_down  find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=460n
-.meas tran p_upf   find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=950n
-.meas tran m_upf   find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=950n
-.meas tran p_downf find v(outp) when v(xdut.clkd2)='0.9*vdd' fall=1 td=750n
-.meas tran m_downf find v(outn) when v(xdut.clkd2)='0.9*vdd' fall=1 td=750n
+* Levels are read 0.5 ns before CLK falls, which starts the falling CLKd2
+* edge. The clock edge itself moves the high output by about 2 mV at ss_hot
+* before CLKd2 has fallen, alike in every period, and read inside the edge
+* it made the result depend on where the time points fell.
+.meas tran p_up    find v(outp) at=599.5n
+.meas tran m_up    find v(outn) at=599.5n
+.meas tran p_down  find v(outp) at=499.5n
+.meas tran m_down  find v(outn) at=499.5n
+.meas tran p_upf   find v(outp) at=999.5n
+.meas tran m_upf   find v(outn) at=999.5n
+.meas tran p_downf find v(outp) at=799.5n
+.meas tran m_downf find v(outn) at=799.5n
 .meas tran lsb_v param='((p_upf-m_upf)-(p_downf-m_downf))/1023'
 .meas tran error_up   param='abs((p_up-m_up)-(p_upf-m_upf))/lsb_v'
 .meas tran error_down param='abs((p_down-m_down)-(p_downf-m_downf))/lsb_v'
