@@ -30,9 +30,12 @@ build/ctrl/%.so: rtl/%.v $(RTL)
 	    build/ctrl/$*_obj_dir/Vlng__ALL.a -pthread -lpthread -o $@
 
 #-------------------------------------------------------------------------------
-# Generated bench body
+# Generated netlists
 #-------------------------------------------------------------------------------
-benches: benches/circuit_common.spi
+benches: benches/circuit_common.spi circuit/capdac.spice
+
+circuit/capdac.spice: circuit/gen_capdac.py
+	$(PYTHON) circuit/gen_capdac.py
 
 benches/circuit_common.spi: benches/make_circuit_bench.py
 	$(PYTHON) benches/make_circuit_bench.py

@@ -103,3 +103,30 @@ Switches
    error) and a 32 um one let the sample loop ring (0.38 LSB of memory at
    ss_cold), so it is 48 um. Narrow lvt sampling devices lose strength below
    about 1 um, so groups 4 and 5 are wider than their weight.
+
+2  Run time of the whole circuit
+================================
+
+The plan budgets 5 CPU minutes for one circuit run at tt and 30 minutes of
+CI on 8 cores. The circuit bench simulates 130 clock periods (reset, about
+92 cycles of calibration, 32 conversions) with about 1500 transistors and
+2090 MIM units. The attempts so far are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - KLU solver, device bypass and a 1 ns step limit
+     - A 400 ns run of the core went from 181 s to 50 s of CPU.
+   * - RC delays in place of delay-cell chains in the clock generator
+     - About 680 fewer transistors and far fewer edges per period.
+   * - ``xtrtol=7`` for the XSPICE logic
+     - A 400 ns run of the whole circuit went from 5470 to 1430 time
+       points (235 s to 64 s of CPU).
+
+The tt circuit run then took 1318 s of CPU (22 minutes), which misses the
+5-minute budget. With 15 circuit runs in a sign-off (five corners, eight
+seeds, the stressed array and one planted fault) CI takes about two waves
+of circuit runs on 8 cores.
