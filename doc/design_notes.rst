@@ -130,3 +130,48 @@ The tt circuit run then took 1318 s of CPU (22 minutes), which misses the
 5-minute budget. With 15 circuit runs in a sign-off (five corners, eight
 seeds, the stressed array and one planted fault) CI takes about two waves
 of circuit runs on 8 cores.
+
+3  Accuracy of the transient levels
+===================================
+
+The DNL rows need the output levels to about 0.1 mV. Runs of the settle
+bench at tt with the same netlist and different simulator settings gave the
+differences in the following table between a normal conversion and a
+stretched one of the same code, both read where the falling CLKd2 edge
+crosses 90 % of VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Settings
+     - Code 1023 (mV)
+     - Code 0 (mV)
+   * - Gear, 0.5 ns step limit, default tolerances
+     - -0.70
+     - -0.52
+   * - Gear, 0.5 ns step limit, no device bypass
+     - -0.42
+     - 0.19
+   * - Gear, 0.1 ns step limit
+     - 0.02
+     - 0.23
+   * - Gear, 0.5 ns step limit, RELTOL 1e-4
+     - -0.06
+     - 0.40
+   * - Gear, 2 ns step limit, RELTOL 1e-4
+     - 0.04
+     - 1.31
+
+The full-scale level itself moved by about 2 mV between the 0.5 ns and the
+0.1 ns step limits. The settle bench therefore runs with a 0.1 ns limit,
+which costs about four times the CPU. The circuit bench runs with a 1 ns
+limit to stay within the time of a CI run, so its levels carry a scatter of
+the order of 1 LSB, which bears directly on the function and DNL rows. This
+is the first item for the next round of work, together with the corners.
+
+Reading the levels inside the falling CLKd2 edge added to the scatter: the
+falling CLK edge moves the high output by about 2 mV at ss_hot before CLKd2
+has fallen, the same in every period, and a reading at a threshold crossing
+of CLKd2 landed on that movement at a point set by the time steps. The
+benches now read the outputs 0.5 ns before CLK falls.

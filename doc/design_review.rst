@@ -46,7 +46,8 @@ case, severity, fix and the test or run that covers it.
      - Serious
      - Majority of three on the last two decisions, preamp bandwidth near
        30 MHz, decision noise estimated from .noise and printed.
-     - noise bench (decision_noise_uv), model run (not built yet)
+     - noise bench (decision_noise_uv, 89 uV at tt), model run (not built
+       yet)
    * - R4
      - At ss_cold (1.7 V, -20 C) a transmission gate passing 0.9 V has both
        devices off, so the flip switches do not conduct.
@@ -72,7 +73,8 @@ case, severity, fix and the test or run that covers it.
      - Serious
      - Separate DNL rows for corners and for eight seeds at tt, circuit run
        budgeted at 5 CPU minutes, faults aimed at short rows.
-     - CPU time of the tt circuit run and CI wall time, see the design notes
+     - CPU time of the tt circuit run (1318 s, over the budget) and CI wall
+       time, both in the design notes
    * - R7
      - Calibrating bit 8 with bit 9 on VREFN left only a quarter of the array
        on VREFP and moved the top plates by 0.125 V.
