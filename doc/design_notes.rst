@@ -82,6 +82,29 @@ Loop bench subcircuits
 1.4  Blocks
 -----------
 
+Buffer well diodes under mismatch (open)
+   The kit's pw2dn and ps2dn parasitic diode models stopped the circuit run
+   at ff_hot with a time step too small, and so did most mismatch seeds at
+   tt. The p-to-n-well junction model (pw2nd_05v5) now stands in for both
+   junctions and ff_hot runs through, but six of the eight seeds still stop
+   in these diodes, the first ones 10 ps into the run. The cause lies in
+   the diode's own parameters under mismatch and is not mended yet. The same
+   change moved the settle figure at ss_hot from 0.06 to 0.52 LSB.
+
+Output level bow (open)
+   After calibration the levels of codes 255 and 256 sit 2.3 to 2.5 LSB off
+   the endpoint line at tt, with the opposite sign at ss_cold and ff_hot,
+   while codes 127, 128, 511 and 512 are within about 1.3 LSB. The source is
+   not found yet. Candidates are the output-dependent current of the
+   follower sinks and the scatter of the levels with the time steps, which
+   section 3 describes.
+
+CMFB static error (open)
+   The output common mode sits 15.7 mV below VCM at ss_cold against 4.5 to
+   6.2 mV at the other corners, because the fixed PMOS sources and the NMOS
+   sinks track poorly over corners and the common-mode loop has only
+   21.7 dB of gain to correct the difference.
+
 OTA and bias
    Regular pfets have a threshold near 1.0 V at L of 0.3 um and above, so
    the PMOS sources were sized for a source-gate voltage of 1.05 V. The
