@@ -65,7 +65,7 @@ by about 1 mV with the simulator's time steps.
 | route_violations | 0 | not built | flow | layout of the logic |
 | setup_slack | at least 0 ns | not built | flow | layout of the logic |
 | hold_slack | at least 0 ns | not built | flow | layout of the logic |
-| dnl_calibrated_stressed (project) | at most 0.5 LSB | STRESSED | circuit_stressed | schematic |
+| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.20 LSB (1.34 LSB before calibration) | circuit_stressed | schematic |
 
 ## Use
 
