@@ -149,10 +149,13 @@ CI on 8 cores. The circuit bench simulates 130 clock periods (reset, about
      - A 400 ns run of the whole circuit went from 5470 to 1430 time
        points (235 s to 64 s of CPU).
 
-The tt circuit run then took 1318 s of CPU (22 minutes), which misses the
-5-minute budget. With 15 circuit runs in a sign-off (five corners, eight
-seeds, the stressed array and one planted fault) CI takes about two waves
-of circuit runs on 8 cores.
+The tt circuit run then took 1318 s of CPU (22 minutes) on its own, which
+misses the 5-minute budget. In the CI run of commit 2478132, with eight runs
+sharing the 8 cores, the corner runs took 1686 s (ff_hot) to 2120 s
+(ff_cold) of CPU, and one seed ran into the bench's 40-minute limit, which
+is now 60 minutes. That CI run took about 74 minutes of wall time (56 for
+the specification rows, 18 for the planted faults) against the aim of 30
+minutes.
 
 3  Accuracy of the transient levels
 ===================================
