@@ -200,4 +200,7 @@ Reading the levels inside the falling CLKd2 edge added to the scatter: the
 falling CLK edge moves the high output by about 2 mV at ss_hot before CLKd2
 has fallen, the same in every period, and a reading at a threshold crossing
 of CLKd2 landed on that movement at a point set by the time steps. The
-benches now read the outputs 0.5 ns before CLK falls.
+benches now read the outputs 0.5 ns before CLK falls. The movement itself
+is a finding in its own right: its path from the clock to the output was
+not found, it would reach any stage that samples at the falling CLKd2 edge,
+and it stays open with the output level bow of section 1.4.
