@@ -5,9 +5,9 @@ thadrz design review
 1  Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it
-and worked concrete cases by hand. A second reading of the plan added cases
-S1 to S3. Each finding is listed in the following table with its failing
+The plan was reviewed before design work by reviewers who had no part in
+it. They worked concrete cases through it and ran no simulation. A second
+reading of the plan, also without simulation, added cases S1 to S3. Each finding is listed in the following table with its failing
 case, severity, fix and the test or run that covers it.
 
 .. list-table::
