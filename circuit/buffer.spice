@@ -33,7 +33,7 @@ XFM  VDD  GM     OUTM OUTM sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=6 ad=8.7 a
 * p-well to deep n-well and deep n-well to substrate, 14 um by 16 um wells
 * The kit's pw2dn and ps2dn parasitic models stopped transient runs with a
 * time step too small at ff_hot and with mismatch, so the p-to-n-well junction
-* model stands in for both.
+* model stands in for both. It still stops six of eight mismatch seeds.
 XWP  OUTP VDD  sky130_fd_pr__diode_pw2nd_05v5 area=225 perim=68
 XWM  OUTM VDD  sky130_fd_pr__diode_pw2nd_05v5 area=225 perim=68
 XDN  VSS  VDD  sky130_fd_pr__diode_pw2nd_05v5 area=900 perim=130
