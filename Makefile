@@ -8,9 +8,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL    := build/ctrl/ctrl_select.so build/ctrl/ctrl_trim.so
 RTL     := rtl/thadrz_ctrl.sv
 
-.PHONY: all ctrl benches tables typ test check clean
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSES := ss_cold_rc_typical,ff_hot_low_supply,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+JOBS    ?= $(shell nproc)
 
-all: ctrl benches
+.PHONY: all ctrl benches array tables typ corners mc crossings layout converge test check clean
+
+all: ctrl benches array
 
 #-------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -32,13 +36,24 @@ build/ctrl/%.so: rtl/%.v $(RTL)
 #-------------------------------------------------------------------------------
 # Generated netlists
 #-------------------------------------------------------------------------------
-benches: benches/circuit_common.spi circuit/capdac.spice
+benches: benches/circuit_common.spi benches/buffer_curve.spi circuit/capdac.spice
 
 circuit/capdac.spice: circuit/gen_capdac.py
 	$(PYTHON) circuit/gen_capdac.py
 
 benches/circuit_common.spi: benches/make_circuit_bench.py
 	$(PYTHON) benches/make_circuit_bench.py
+
+benches/buffer_curve.spi: benches/make_buffer_bench.py
+	$(PYTHON) benches/make_buffer_bench.py
+
+#-------------------------------------------------------------------------------
+# Capacitor array layout
+#-------------------------------------------------------------------------------
+array: build/layout/capdac.gds
+
+build/layout/capdac.gds: layout/capdac.py
+	$(PYTHON) layout/capdac.py
 
 #-------------------------------------------------------------------------------
 # Design tables
@@ -47,10 +62,30 @@ tables:
 	$(PYTHON) tools/tables.py --out build/tables
 
 #-------------------------------------------------------------------------------
-# Whole circuit at typical
+# Whole circuit
 #-------------------------------------------------------------------------------
+# Each target empties its own folder under build/signoff, so they can run
+# side by side.
 typ: all
-	$(SIGNOFF) sim signoff/thadrz.toml circuit --corner tt
+	$(SIGNOFF) sim signoff/thadrz.toml circuit --corner tt --samples 0 --out build/signoff/typ
+
+corners: all
+	$(SIGNOFF) sim signoff/thadrz.toml circuit --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/corners
+
+mc: all
+	$(SIGNOFF) sim signoff/thadrz.toml circuit --corner tt -j $(JOBS) --out build/signoff/mc
+
+# Block benches where the supply, temperature and process ranges cross
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml buffer settle loop startup noise --corner $(CROSSES) --samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# Levels of the typical run against a rerun at a quarter of the step limit
+converge: typ
+	$(PYTHON) tools/converge.py build/signoff/typ/spec/circuit/tt
+
+layout: all
+	$(SIGNOFF) run signoff/capdac.toml
+	$(SIGNOFF) sim signoff/thadrz.toml circuit --corner tt --samples 0 --out build/signoff/layout_tt
 
 #-------------------------------------------------------------------------------
 # Tests and sign-off

@@ -30,7 +30,7 @@ vhigh high 0 {vdd}
 xbias   vdd 0 ibias refp refn vcm vbn vbp vcasn vcasp bias
 xclock  vdd 0 clk ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b clkd2 clkd2b strobe strobeb clockgen
 xota    vdd 0 ota_inp ota_inm otap otam vbn vbp vcasn vcasp cmfb_in ota_core
-xcmfb   vdd 0 otap otam vcm vbn cmfb_out cmfb
+xcmfb   vdd 0 otap otam vcm vbn vcasp cmfb_out cmfb
 xbuffer vdd 0 otap otam outp outn vcm vbn clkd2 clkd2b buffer
 xcomp   vdd 0 otap otam vcm vbn ph1 ph1b ph2 ph2b strobe strobeb high cmp comparator
 

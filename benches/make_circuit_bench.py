@@ -5,21 +5,29 @@
 from pathlib import Path
 
 PERIOD_NS = 100
+STEP_NS = 2
 MEASURED = [0, 1023, 127, 128, 255, 256, 511, 512]
 WARMUP = 2
-RELEASE_PERIOD = WARMUP + 2 * len(MEASURED)
-CALIBRATION_PERIODS = 95
+RELEASE_PERIOD = WARMUP
+IDLE_CYCLES = 20
+CALIBRATION_PERIODS = 94
+FIRST_BLOCK = RELEASE_PERIOD + IDLE_CYCLES - 2 * len(MEASURED)
 SECOND_BLOCK = RELEASE_PERIOD + CALIBRATION_PERIODS
 STOP = SECOND_BLOCK + 2 * len(MEASURED) + 1
 TRIMS = [f"{half}{bit}_{index}" for half in "PN" for bit in (7, 8, 9) for index in range(4)]
 
 
 def sequence():
-    """Codes by period; each measured code follows a full-scale code of the other sign."""
+    """Codes by period; each measured code follows a full-scale code of the other sign.
+
+    The first block ends with the logic's idle cycles after reset release,
+    where the trims still sit at mid-code, and the second one follows
+    calibration.
+    """
     block = []
     for code in MEASURED:
         block += [0 if code >= 512 else 1023, code]
-    codes = [512] * WARMUP + block + [512] * CALIBRATION_PERIODS + block + [512]
+    codes = [512] * FIRST_BLOCK + block + [512] * (SECOND_BLOCK - FIRST_BLOCK - len(block)) + block + [512]
     assert len(codes) == STOP
     return codes
 
@@ -41,12 +49,12 @@ def data_sources(codes):
 
 def conversion_measures(codes):
     lines = []
-    for block, first in (("pre", WARMUP), ("cal", SECOND_BLOCK)):
+    for block, first in (("pre", FIRST_BLOCK), ("cal", SECOND_BLOCK)):
         for number, code in enumerate(MEASURED):
             period = first + 2 * number + 1
             assert codes[period] == code
             delay = f"td={period * PERIOD_NS + 55}n"
-            edge = "v(xdut.xcore.clkd2)=vdd/2"
+            edge = "v(xdut.xcore.clkd2)='0.05*vdd'"
             before = f"at={(period + 1) * PERIOD_NS - 0.5}n"
             lines.append(f".meas tran {block}_p{code} find v(outp) {before}")
             lines.append(f".meas tran {block}_m{code} find v(outn) {before}")
@@ -100,12 +108,23 @@ def main():
         "cloadn outn 0 2p",
         "ccal cal_done 0 10f",
         "",
-        "* KLU, device bypass and a 1 ns step limit took a 400 ns run of the core",
-        "* from 181 s to 50 s of CPU. Gear integration is used because the",
-        "* trapezoidal rule rang by about 2 mV on the outputs at clock breakpoints.",
-        "* ngspice lowers TRTOL to 1 for XSPICE devices; xtrtol keeps the default.",
-        ".option klu bypass=1 method=gear xtrtol=7",
-        f".tran 1n {stop}n",
+        "* The operating point can settle on a false solution with VCM near",
+        "* 0.84 V, which the divider's 200 ns time constant carries into the",
+        "* first conversions, so VCM is held at its value while it is solved.",
+        ".ic v(xdut.xcore.vcm)={(vrefp+vrefn)/2}",
+        "",
+        "* Saved vectors",
+        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)",
+        ".save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)",
+        ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[:12]),
+        ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[12:]),
+        "",
+        "* The trapezoidal rule with a 2 ns step limit and vntol of 10 uV took a",
+        "* third of the CPU time of Gear at 1 ns, and its levels lay within",
+        "* 0.07 LSB of Gear at 0.25 ns. ngspice lowers TRTOL to 1 for XSPICE",
+        "* devices; xtrtol keeps the default.",
+        ".option klu bypass=1 method=trap xtrtol=7 vntol=1e-5 abstol=1e-10",
+        f".tran {STEP_NS}n {stop}n",
         "",
         "* Calibration time",
         ".meas tran t_release when v(rst_n)=vdd/2 rise=1",
@@ -113,7 +132,9 @@ def main():
         f".meas tran cal_cycles param='(t_done-t_release)/{PERIOD_NS}n'",
         "",
         "* Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the",
-        "* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls",
+        "* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls.",
+        "* The OTA error is read where rising CLKd2 leaves 5 % of VDD, before",
+        "* either gate of the CLKd2 switch conducts (CLKD2B lags by an inverter).",
         *conversion_measures(codes),
         "",
         "* Supply and reference currents after calibration",

@@ -20,25 +20,31 @@ dclamp ibias bias_supply clamp
 *------------------------------------------------------------------------------
 * Clock
 *------------------------------------------------------------------------------
-* Six normal periods, then two whose flip phase is stretched to 150 ns so
-* that the outputs reach their final values before CLKd2 falls.
+* Seven normal periods, then a stretched one, a normal one and a second
+* stretched one. The stretched periods hold CLK high for 150 ns, so that the
+* outputs reach their final values before CLKd2 falls.
 vclk clk_source 0 pwl(0 0
 + 50n 0 50.5n {vdd} 100n {vdd} 100.5n 0 150n 0 150.5n {vdd} 200n {vdd} 200.5n 0
 + 250n 0 250.5n {vdd} 300n {vdd} 300.5n 0 350n 0 350.5n {vdd} 400n {vdd} 400.5n 0
 + 450n 0 450.5n {vdd} 500n {vdd} 500.5n 0 550n 0 550.5n {vdd} 600n {vdd} 600.5n 0
-+ 650n 0 650.5n {vdd} 800n {vdd} 800.5n 0 850n 0 850.5n {vdd} 1000n {vdd} 1000.5n 0)
++ 650n 0 650.5n {vdd} 700n {vdd} 700.5n 0 750n 0 750.5n {vdd} 900n {vdd} 900.5n 0
++ 950n 0 950.5n {vdd} 1000n {vdd} 1000.5n 0 1050n 0 1050.5n {vdd} 1200n {vdd} 1200.5n 0)
 rclk clk_source clk 50
 
 *------------------------------------------------------------------------------
 * Codes
 *------------------------------------------------------------------------------
-* Periods start at falling CLK and codes alternate between 0 and 1023. The
-* selects change on rising CLK, while the flip phase ignores them. Periods 4
-* (code 0) and 5 (code 1023) are measured, and the stretched periods 6 (0)
-* and 7 (1023) give the final values.
+* Periods start at falling CLK, and the selects change with that edge, as
+* the data register's do. Codes alternate between 0 and 1023 up to period 6,
+* and periods 4 (code 0) and 5 (code 1023) are measured. The stretched
+* periods 7 (code 0) and 9 (code 1023) give the final values. Each repeats
+* the code of the period before it, so its sample phase starts from its own
+* output and leaves no residue of a full-scale step. A final value that
+* followed the other code, as the measured periods do, would carry the same
+* sample-phase residue and cancel it.
 vcode code_source 0 pwl(0 0
-+ 50n 0 50.5n {vdd} 150n {vdd} 150.5n 0 250n 0 250.5n {vdd} 350n {vdd} 350.5n 0
-+ 450n 0 450.5n {vdd} 550n {vdd} 550.5n 0 650n 0 650.5n {vdd} 850n {vdd} 850.5n 0)
++ 100n 0 100.5n {vdd} 200n {vdd} 200.5n 0 300n 0 300.5n {vdd} 400n {vdd} 400.5n 0
++ 500n 0 500.5n {vdd} 600n {vdd} 600.5n 0 900n 0 900.5n {vdd})
 rcode code_source code 50
 xinvert code 0 0 vdd vdd code_b sky130_fd_sc_hd__inv_4
 vlow low 0 0
@@ -56,11 +62,18 @@ xdut vdd 0 refp refn ibias clk outp outn low cmp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* VCM, the top plates and the OTA outputs start from .ic values, because
+* the operating point can otherwise land on a false solution (VCM near
+* 0.84 V, or the OTA outputs near 0.65 V) that the warm-up periods are too
+* short to leave. The values are released at the start of the transient.
+.ic v(xdut.vcm)=1.05 v(xdut.topp)=1.05 v(xdut.topn)=1.05 v(xdut.otap)=1.05
++ v(xdut.otam)=1.05
+
 * Gear integration, since the trapezoidal rule rang at clock breakpoints.
 * Steps of 0.5 ns left errors of 0.7 mV between periods; 0.1 ns steps
 * bring that under 0.1 mV.
 .option klu bypass=1 method=gear
-.tran 0.1n 1020n
+.tran 0.1n 1210n
 
 *------------------------------------------------------------------------------
 * Measures
@@ -73,10 +86,10 @@ cloadn outn 0 2p
 .meas tran m_up    find v(outn) at=599.5n
 .meas tran p_down  find v(outp) at=499.5n
 .meas tran m_down  find v(outn) at=499.5n
-.meas tran p_upf   find v(outp) at=999.5n
-.meas tran m_upf   find v(outn) at=999.5n
-.meas tran p_downf find v(outp) at=799.5n
-.meas tran m_downf find v(outn) at=799.5n
+.meas tran p_upf   find v(outp) at=1199.5n
+.meas tran m_upf   find v(outn) at=1199.5n
+.meas tran p_downf find v(outp) at=899.5n
+.meas tran m_downf find v(outn) at=899.5n
 .meas tran lsb_v param='((p_upf-m_upf)-(p_downf-m_downf))/1023'
 .meas tran error_up   param='abs((p_up-m_up)-(p_upf-m_upf))/lsb_v'
 .meas tran error_down param='abs((p_down-m_down)-(p_downf-m_downf))/lsb_v'

@@ -17,10 +17,14 @@ XC0  VBN VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.3 pF, 26 ns filter
 *------------------------------------------------------------------------------
 * PMOS reference
 *------------------------------------------------------------------------------
-* A pfet_01v8 W=10 L=0.5 nf=2 with its gate on VBP and its source on VDD
-* sources about 10 uA. Scale by repeating the 5 um finger.
-XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2  L=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one reference unit
-XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ PMOS reference diode
+* A pfet_01v8 W=10 L=0.5 nf=2 with its gate on VBP, its source on VDD and
+* its drain at the OTA folding-node voltage sources about 10 uA. Scale by
+* repeating the 5 um finger. The diode is cascoded from VCASP to hold its
+* drain at that voltage too, because a plain diode at L = 0.5 left the OTA
+* sources about 10 % below their ratio.
+XMN1  VBP       VBN   VSS       VSS sky130_fd_pr__nfet_01v8 W=2  L=1    nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ one reference unit
+XMP1  vbp_drain VBP   VDD       VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5  nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16  $ PMOS reference diode
+XMP1C VBP       VCASP vbp_drain VDD sky130_fd_pr__pfet_01v8 W=8  L=0.25 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16  $ 1.2 uA/um as in the OTA cascodes
 XC1  VBP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.3 pF to VDD
 
 *------------------------------------------------------------------------------

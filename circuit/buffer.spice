@@ -25,25 +25,38 @@ XRM2 VCM  CLKD2  GM   VDD sky130_fd_pr__pfet_01v8_lvt W=2   L=0.35 ad=0.58 as=0.
 * Followers
 *------------------------------------------------------------------------------
 * Source tied to its own p-well in deep n-well, so VGS has no body effect.
-* Wide for moderate inversion, which holds VGS near 0.55 V at tt and leaves
-* the sinks their headroom down to an output of 0.27 V.
-XFP  VDD  GP     OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=6 ad=8.7 as=11.6 pd=23.7 ps=31.6
-XFM  VDD  GM     OUTM OUTM sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=6 ad=8.7 as=11.6 pd=23.7 ps=31.6
+* L = 0.35 keeps DIBL low for a gain near 0.98, and the width keeps the
+* follower in moderate inversion, so the low output of ss_cold stays high
+* enough for the sinks.
+XFP  VDD  GP     OUTP OUTP sky130_fd_pr__nfet_01v8_lvt W=120 L=0.35 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XFM  VDD  GM     OUTM OUTM sky130_fd_pr__nfet_01v8_lvt W=120 L=0.35 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* p-well to deep n-well and deep n-well to substrate, 14 um by 16 um wells
-* The kit's pw2dn and ps2dn parasitic models stopped transient runs with a
-* time step too small at ff_hot and with mismatch, so the p-to-n-well junction
-* model stands in for both. It still stops six of eight mismatch seeds.
-XWP  OUTP VDD  sky130_fd_pr__diode_pw2nd_05v5 area=225 perim=68
-XWM  OUTM VDD  sky130_fd_pr__diode_pw2nd_05v5 area=225 perim=68
-XDN  VSS  VDD  sky130_fd_pr__diode_pw2nd_05v5 area=900 perim=130
+* Well junctions, 14 um by 16 um p-wells in one 30 um by 30 um deep n-well.
+* The kit's junction cards carry a spurious current in a transient here, so
+* each junction is its capacitance from the kit's pw2dn and ps2dn cards at
+* the operating bias (p-well 1.3 V and deep n-well 1.8 V reverse), taken at
+* ss, the largest. tt gives 75 fF and 107 fF, ff 57 fF and 85 fF.
+CJP  OUTP VDD  90f
+CJM  OUTM VDD  90f
+CJN  VDD  VSS  125f
+
+*------------------------------------------------------------------------------
+* Sink bias
+*------------------------------------------------------------------------------
+* One VBN unit is mirrored into a diode of 8 um fingers, so the sinks run at
+* a quarter of the current density of the VBN reference. Their saturation
+* voltage falls from 0.16 V to 0.07 V at ss_cold.
+XBN  BIASP VBN    VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP  BIASP BIASP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBM  BIASN BIASP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBD  BIASN BIASN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 *------------------------------------------------------------------------------
 * Current sinks
 *------------------------------------------------------------------------------
-* 12.5 times the W=2 L=1 reference, 125 uA a side, long for output resistance
-XSP  OUTP VBN    VSS  VSS  sky130_fd_pr__nfet_01v8 W=25 L=1 nf=5 ad=3.6 as=4.35 pd=17.4 ps=21.7
-XSM  OUTM VBN    VSS  VSS  sky130_fd_pr__nfet_01v8 W=25 L=1 nf=5 ad=3.6 as=4.35 pd=17.4 ps=21.7
+* 12.5 times the bias diode, about 120 uA a side
+XSP  OUTP  BIASN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=200 L=1 nf=25 ad=30.16 as=30.16 pd=215.54 ps=215.54
+XSM  OUTM  BIASN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=200 L=1 nf=25 ad=30.16 as=30.16 pd=215.54 ps=215.54
 
 * Gate wire load, estimated
 CWP  GP   VSS  10f

@@ -6,30 +6,27 @@ from pathlib import Path
 
 RULE = "*" + "-" * 78
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
-UNIT_FF = 9.25
 
 # group name and unit count, in port order
 GROUPS = [("T", 1), ("0", 1), ("1", 2), ("2", 4), ("3", 8), ("4", 16),
           ("5", 32), ("6", 64), ("7", 126), ("8A", 127), ("8B", 127),
           ("9A", 255), ("9B", 255)]
 
-# trim index and (parallel units, series units)
-TRIMS = [(0, 1, 4), (1, 1, 2), (2, 1, 1), (3, 2, 1)]
+# Trim stacks: index and, for each unit, its (top plate, bottom plate) net.
+# "B" is the trim's own bottom net and digits are inner nodes. An inner node
+# joins two capm top plates where it can, because a node holding met3 bottom
+# plates carries about three times more capacitance to ground.
+TRIMS = [(0, [("1", "TOP"), ("1", "2"), ("3", "2"), ("3", "B")]),
+         (1, [("1", "TOP"), ("1", "B")]),
+         (2, [("TOP", "B")]),
+         (3, [("TOP", "B"), ("TOP", "B")])]
 TRIM_BITS = [7, 8, 9]
-
-TOP_WIRE = 0.04
-BOTTOM_WIRE = 0.015
-GROUP_WIRE_FF = 2.0
 
 
 def bottom_names():
     names = [group for group, _ in GROUPS]
-    names += [f"R{bit}_{index}" for bit in TRIM_BITS for index, _, _ in TRIMS]
+    names += [f"R{bit}_{index}" for bit in TRIM_BITS for index, _ in TRIMS]
     return names
-
-
-def wire(name, node, farads_ff):
-    return f"{name:<12} {node:<10} VSS  {farads_ff:.2f}f"
 
 
 def half_subckt():
@@ -44,33 +41,20 @@ def half_subckt():
     lines.append("")
 
     lines.append("* MSB trims")
-    lines.append("* Series stacks are used for the half and quarter units so")
-    lines.append("* that the trim steps track the unit over every cap corner.")
+    lines.append("* The half and quarter units are whole units in series so that")
+    lines.append("* the trim steps track the unit over every cap corner.")
     for bit in TRIM_BITS:
-        for index, parallel, series in TRIMS:
-            bottom = f"B_R{bit}_{index}"
-            for leg in range(parallel):
-                nodes = ["TOP"]
-                nodes += [f"S{bit}_{index}_{leg}_{k}" for k in range(1, series)]
-                nodes.append(bottom)
-                for k in range(series):
-                    name = f"XU{bit}T{index}_{leg}_{k}"
-                    lines.append(f"{name} {nodes[k]} {nodes[k + 1]} {UNIT}")
+        for index, units in TRIMS:
+            def net(name):
+                if name == "TOP":
+                    return "TOP"
+                if name == "B":
+                    return f"B_R{bit}_{index}"
+                return f"S{bit}_{index}_{name}"
+            for unit, (top, bottom) in enumerate(units):
+                lines.append(f"XU{bit}T{index}_{unit} {net(top)} {net(bottom)} {UNIT}")
     lines.append("")
 
-    lines.append("* wire loads (estimates)")
-    lines.append("* Top plate about 4 % of the half (shielded), bottom plates about")
-    lines.append("* 1.5 % plate to substrate plus 2 fF of routing per group.")
-    physical = sum(count for _, count in GROUPS)
-    physical += len(TRIM_BITS) * sum(p / s for _, p, s in TRIMS)
-    lines.append(wire("CW_TOP", "TOP", TOP_WIRE * physical * UNIT_FF))
-    for group, count in GROUPS:
-        load = BOTTOM_WIRE * count * UNIT_FF + GROUP_WIRE_FF
-        lines.append(wire(f"CW_{group}", f"B_{group}", load))
-    for bit in TRIM_BITS:
-        for index, parallel, series in TRIMS:
-            load = BOTTOM_WIRE * parallel * UNIT_FF + GROUP_WIRE_FF
-            lines.append(wire(f"CW_R{bit}_{index}", f"B_R{bit}_{index}", load))
     lines += [".ends capdac_half", ""]
     return lines
 

@@ -94,23 +94,27 @@ XMTP OUT top_p TOP VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=6 ad=6.96 as=9
 XMTN OUT top_n TOP VSS sky130_fd_pr__nfet_01v8_lvt W=8  L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 
 * binary groups
-* Sample switches settle every group to within 1 uV in 45 ns and flip
-* switches keep every pole above 750 MHz, both at ss_cold with the cap-high
-* unit. Below about 1 um the lvt sample device loses strength to narrow-width
-* effects, so groups 4 and 5 are wider than their weight suggests.
+* At ss_cold with the cap-high unit, the sample switches bring the MSB
+* bottom plates to within about 1 mV of the references before PH1S ends,
+* and the flip switches keep every pole above 750 MHz. The short cancels
+* the full-scale step only where the bottom plates have arrived, and the
+* VREFP and VREFN sides are matched in speed so that the step moves the
+* top-plate common mode little. Below about 1 um the lvt sample device loses
+* strength to narrow-width effects, so groups 4 and 5 are wider than their
+* weight suggests.
 XGT  B_T  S_T  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
 XG0  B_0  S_0  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
 XG1  B_1  S_1  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
 XG2  B_2  S_2  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group                                  $ minimum devices
-XG3  B_3  S_3  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wflip=0.6                        $ 8 units
-XG4  B_4  S_4  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=1    wrefn=1    wflip=0.9  $ 16 units
-XG5  B_5  S_5  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=1.5  wrefn=1.5  wflip=1.75 $ 32 units
-XG6  B_6  S_6  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=3    wrefn=2.25 wflip=3.5  $ 64 units
-XG7  B_7  S_7  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=6    wrefn=4.5  wflip=7    $ 126 units
-XG8A B_8A S_8A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=6    wrefn=4.5  wflip=7    $ 127 units
-XG8B B_8B S_8B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=6    wrefn=4.5  wflip=7    $ 127 units
-XG9A B_9A S_9A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=12   wrefn=9    wflip=14   $ 255 units
-XG9B B_9B S_9B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=12   wrefn=9    wflip=14   $ 255 units
+XG3  B_3  S_3  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=1    wrefn=1    wflip=0.6  $ 8 units
+XG4  B_4  S_4  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=2    wrefn=2.5  wflip=0.9  $ 16 units
+XG5  B_5  S_5  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=4    wrefn=4    wflip=1.75 $ 32 units
+XG6  B_6  S_6  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=8    wrefn=6    wflip=3.5  $ 64 units
+XG7  B_7  S_7  OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=15   wrefn=12   wflip=7    $ 126 units
+XG8A B_8A S_8A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=15   wrefn=12   wflip=7    $ 127 units
+XG8B B_8B S_8B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=15   wrefn=12   wflip=7    $ 127 units
+XG9A B_9A S_9A OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=30   wrefn=24   wflip=14   $ 255 units
+XG9B B_9B S_9B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=30   wrefn=24   wflip=14   $ 255 units
 
 * trims
 * Every trim follows the select of its MSB, group A for bits 8 and 9.

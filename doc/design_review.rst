@@ -7,8 +7,11 @@ thadrz design review
 
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases through it and ran no simulation. A second
-reading of the plan, also without simulation, added cases S1 to S3. Each finding is listed in the following table with its failing
-case, severity, fix and the test or run that covers it.
+reading of the plan, also without simulation, added cases S1 to S3. The
+first circuit was then reviewed by running the circuit bench, short core
+decks and the kit's junction cards alone at tt, which gave findings R11 to
+R18. Each finding is listed in the following table with its failing case,
+severity, fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +120,8 @@ case, severity, fix and the test or run that covers it.
      - Serious
      - The circuit bench is to run with the extracted array in the analog
        configuration at all corners and seeds.
-     - not built yet (drawn array), listed in signoff/pending
+     - every circuit bench runs on the extracted array (the capdac cell has
+       its layout key), and the array's own configuration holds msb_error
    * - S3
      - RST_N released as VDD reaches 1.7 V lets calibration start before the
        OTA common mode has settled, which the start-up row allows 2 us for.
@@ -126,3 +130,67 @@ case, severity, fix and the test or run that covers it.
        ends calibration near cycle 92.
      - rtl/thadrz_ctrl.sv (WAIT_CYCLES), calibration_cycles; the start-up
        case with calibration is not built yet and is listed
+   * - R11
+     - The kit's level-3 junction cards on the buffer's wells carried a
+       spurious transient current (15.3 uA for pw2nd_05v5 at a steady
+       1.3 V), which put the buffer levels -2.1 to +3.9 LSB off the endpoint
+       line, made them jump between step limits and stopped six of eight
+       mismatch seeds.
+     - Serious
+     - Each well junction is its capacitance at the operating bias, taken
+       from the kit's pw2dn and ps2dn cards at ss (90 fF and 125 fF).
+     - junctions bench (each card's transient current at a steady bias),
+       function_typical, function, dnl_calibrated_mismatch on all eight
+       seeds
+   * - R12
+     - The follower bowed by about 1 LSB at ss_cold, where its sinks ran out
+       of headroom, and its gain of 0.90 to 0.945 put the full scale at
+       0.891 V at ff_hot.
+     - Serious
+     - Follower L = 0.35 um and W = 120 um for a gain of 0.98, sinks of
+       8 um fingers on their own bias at a quarter of the reference current
+       density.
+     - buffer_inl and buffer_sink_headroom rows (buffer bench), full_scale
+       and function at every corner
+   * - R13
+     - The step limit moved the levels by 1.5 to 6 mV, while two
+       conversions of the same code in one run agreed within 0.12 mV.
+     - Serious
+     - Every level is rerun at a quarter of the step limit and the largest
+       change is recorded.
+     - ``make converge`` (tools/converge.py), recorded in the design notes
+   * - R14
+     - One circuit run took 1640 CPU seconds and CI 74 minutes on 8 cores,
+       about three hours on a 2-core machine.
+     - Serious
+     - Junction capacitances, the first conversions moved into the idle
+       cycles after reset release, trapezoidal integration with a 2 ns
+       step limit.
+     - CPU time of the tt circuit run and of one CI run, recorded in the
+       design notes
+   * - R15
+     - The settle bench changed its selects on rising CLK while PH1 still
+       held the bottom plates, so each sample took part of the next code.
+     - Moderate
+     - The selects change on falling CLK, as the data register does.
+     - buffer_settling
+   * - R16
+     - The OTA error at the CLKd2 rise was read at the middle of the edge,
+       where the follower gate is already being connected.
+     - Moderate
+     - It is read where rising CLKd2 leaves 5 % of VDD, before either gate
+       of the switch conducts.
+     - ota_error_lsb printed by the circuit bench
+   * - R17
+     - The common mode sat 15.7 mV off at ss_cold with 21.7 dB of
+       common-mode loop gain.
+     - Moderate
+     - See the design notes, OTA and common-mode feedback.
+     - cmfb_startup at every corner
+   * - R18
+     - About 0.4 LSB of the previous full-scale conversion was left at the
+       slow corners, which the midcode step took twice (dnl_calibrated
+       0.79 LSB at ss_cold).
+     - Serious
+     - See the design notes, OTA and common-mode feedback.
+     - dnl_calibrated at ss_cold and ss_hot, buffer_settling
