@@ -79,9 +79,12 @@ mc: all
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml buffer settle loop startup noise --corner $(CROSSES) --samples 0 -j $(JOBS) --out build/signoff/crossings
 
-# Levels of the typical run against a rerun at a quarter of the step limit
+# Levels of the typical run against a rerun at a quarter of the step limit,
+# then both step limits again with the run's trims held, since calibration
+# can choose other trims at the finer step
 converge: typ
 	$(PYTHON) tools/converge.py build/signoff/typ/spec/circuit/tt
+	$(PYTHON) tools/converge.py build/signoff/typ/spec/circuit/tt --hold-trims
 
 layout: all
 	$(SIGNOFF) run signoff/capdac.toml

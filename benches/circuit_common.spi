@@ -66,8 +66,8 @@ ccal cal_done 0 10f
 .save v(xdut.rp7_0) v(xdut.rp7_1) v(xdut.rp7_2) v(xdut.rp7_3) v(xdut.rp8_0) v(xdut.rp8_1) v(xdut.rp8_2) v(xdut.rp8_3) v(xdut.rp9_0) v(xdut.rp9_1) v(xdut.rp9_2) v(xdut.rp9_3)
 .save v(xdut.rn7_0) v(xdut.rn7_1) v(xdut.rn7_2) v(xdut.rn7_3) v(xdut.rn8_0) v(xdut.rn8_1) v(xdut.rn8_2) v(xdut.rn8_3) v(xdut.rn9_0) v(xdut.rn9_1) v(xdut.rn9_2) v(xdut.rn9_3)
 
-* The trapezoidal rule with a 2 ns step limit and vntol of 10 uV took a
-* third of the CPU time of Gear at 1 ns, and its levels lay within
+* The trapezoidal rule with a 2 ns step limit and vntol of 10 uV took
+* about half the CPU time of Gear at 1 ns, and its levels lay within
 * 0.07 LSB of Gear at 0.25 ns. ngspice lowers TRTOL to 1 for XSPICE
 * devices; xtrtol keeps the default.
 .option klu bypass=1 method=trap xtrtol=7 vntol=1e-5 abstol=1e-10

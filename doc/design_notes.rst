@@ -53,8 +53,13 @@ Time steps forced by XSPICE
    circuit. ``xtrtol=7`` restores the default.
 
 Trapezoidal ringing
-   With the trapezoidal rule the buffer outputs moved by about 2 mV at clock
-   breakpoints before any switch changed. Gear integration removes it.
+   With the kit's junction cards on the buffer wells, the trapezoidal rule
+   moved the buffer outputs by about 2 mV at clock breakpoints before any
+   switch changed, and the first benches used Gear integration. Once the
+   cards were replaced by capacitances (section 2), the levels of a 1.8 us
+   part of the circuit run with the trapezoidal rule at 2 ns lay within
+   0.07 LSB of Gear at 0.25 ns, and the circuit bench uses it again
+   (section 5).
 
 Step size
    In the settle bench, 0.5 ns steps left 0.7 mV between two conversions of
@@ -66,8 +71,36 @@ Step size
 
 Sampling during the return to zero
    Levels read at the 50 % point of the falling CLKd2 edge caught the
-   return-to-zero switches turning on. The benches now read the outputs at
-   the 90 % point, where the edge starts.
+   return-to-zero switches turning on. The benches now read the outputs
+   0.5 ns before CLK falls, which starts the falling CLKd2 edge.
+
+OTA error read inside the CLKd2 edge
+   The OTA error at the CLKd2 rise was read at the 50 % point of the edge,
+   where the follower gate is already being connected, and printed 8.2 LSB.
+   It is now read where rising CLKd2 leaves 5 % of VDD. CLKD2B lags CLKD2 by
+   an inverter, so neither gate of the switch conducts there.
+
+Settle bench sampled the next code
+   The settle bench changed its selects on rising CLK, while PH1 still held
+   the bottom plates for about 2 ns after the top plates were released, so
+   each sample took part of the next code. The selects now change on
+   falling CLK, as the data register's do. The final values were also taken
+   from stretched periods that followed the opposite full-scale code, which
+   carried the same sample-phase residue as the measured periods and hid
+   it. Each stretched period now repeats the code of the period before it.
+   On the corrected bench the first circuit read 1.74 LSB at ss_cold and
+   1.14 LSB at ss_hot (schematic, extracted array).
+
+False operating point
+   The operating point of the core can settle on a false solution, with
+   VCM near 0.84 V or the OTA outputs near 0.65 V, after ngspice's gmin
+   stepping fails. The VCM divider's time constant of about 200 ns then
+   carries the error into the first conversions, and the settle bench read
+   0.39 to 0.49 LSB in four such runs. The settle and circuit benches hold
+   VCM (and the settle bench the top plates and OTA outputs) at their
+   values while the operating point is solved. At ff_cold the settle bench
+   still starts from a false bias point (VBN 0.965 V), and its 0.49 LSB
+   there is that artefact. That corner is not one of the row's corners.
 
 Differential loop break
    ``alter`` does not change the AC phase of a source, so both Tian probes
@@ -82,28 +115,30 @@ Loop bench subcircuits
 1.4  Blocks
 -----------
 
-Buffer well diodes under mismatch (open)
-   The kit's pw2dn and ps2dn parasitic diode models stopped the circuit run
-   at ff_hot with a time step too small, and so did most mismatch seeds at
-   tt. The p-to-n-well junction model (pw2nd_05v5) now stands in for both
-   junctions and ff_hot runs through, but six of the eight seeds still stop
-   in these diodes, the first ones 10 ps into the run. The cause lies in
-   the diode's own parameters under mismatch and is not mended yet. The same
-   change moved the settle figure at ss_hot from 0.06 to 0.52 LSB.
+Buffer well junctions
+   The kit's level-3 junction cards carried a spurious current in the
+   transient. It put the buffer levels up to 4 LSB off the endpoint line,
+   made them jump between step limits, cost about 30 % of the CPU time and
+   stopped six of eight mismatch seeds. The junctions are now capacitances
+   at the operating bias (section 2). The junctions bench prints each card's
+   current at a steady bias. Note that a card with its anode on ground
+   carries no spurious current, so the bench holds each anode through
+   1 kOhm.
 
-Output level bow (open)
-   After calibration the levels of codes 255 and 256 sit 2.3 to 2.5 LSB off
-   the endpoint line at tt, with the opposite sign at ss_cold and ff_hot,
-   while codes 127, 128, 511 and 512 are within about 1.3 LSB. The source is
-   not found yet. Candidates are the output-dependent current of the
-   follower sinks and the scatter of the levels with the time steps, which
-   section 3 describes.
+Output level bow
+   The bow of up to 2.5 LSB at codes 255 and 256 came from those junction
+   cards and the follower's own curve. It is gone with the capacitances and
+   the new follower (section 2).
 
-CMFB static error (open)
-   The output common mode sits 15.7 mV below VCM at ss_cold against 4.5 to
-   6.2 mV at the other corners, because the fixed PMOS sources and the NMOS
-   sinks track poorly over corners and the common-mode loop has only
-   21.7 dB of gain to correct the difference.
+CMFB static error
+   The common mode sat 15.7 mV below VCM at ss_cold because the fixed PMOS
+   sources and the CMFB mirror did not hold their ratio over corners. The
+   fix is in section 3.
+
+Slow corner residue
+   At ss_cold the VREFP bottom plates were still settling (about 3.8 ns)
+   when PH1S released the top plates, which left about 29 mV differential
+   on the top plates. The sampling switches are wider (section 3).
 
 OTA and bias
    Regular pfets have a threshold near 1.0 V at L of 0.3 um and above, so
@@ -127,44 +162,495 @@ Switches
    ss_cold), so it is 48 um. Narrow lvt sampling devices lose strength below
    about 1 um, so groups 4 and 5 are wider than their weight.
 
-2  Run time of the whole circuit
-================================
+Series trims of the drawn array
+   The inner nodes of the half- and quarter-unit series stacks carry
+   parasitic capacitance to ground, so the drawn trims are short of their
+   weights and the largest trim step is above a quarter unit (section 4).
 
-The plan budgets 5 CPU minutes for one circuit run at tt and 30 minutes of
-CI on 8 cores. The circuit bench simulates 130 clock periods (reset, about
-92 cycles of calibration, 32 conversions) with about 1500 transistors and
-2090 MIM units. The attempts so far are listed in the following table.
+2  Output buffer
+================
+
+The followers are nfet_01v8_lvt devices of W = 120 um and L = 0.35 um,
+each in its own p-well with source tied to body. L = 0.35 um cuts the DIBL
+of the first cut's L = 0.15 um, so the gain rose from 0.90 to 0.945 to
+0.98 at every corner, and the width keeps them in moderate inversion, so
+the lowest output at ss_cold is 0.226 V. The sinks are W = 200 um, L = 1 um
+devices of 8 um fingers on a local bias diode, which one VBN unit feeds
+through a PMOS mirror. They run at a quarter of the current density of the
+VBN reference, and their saturation voltage at ss_cold is 0.068 V instead
+of 0.156 V. The bias branch costs 20 uA.
+
+Each well junction is its capacitance from the kit's pw2dn and ps2dn cards
+at the operating bias, 1.3 V across the p-well junction and 1.8 V across
+the deep n-well junction, taken at ss where it is largest. The junctions
+bench measured the values in the following table on a slow ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - p-well to deep n-well (fF)
+     - deep n-well to substrate (fF)
+   * - tt
+     - 74.5
+     - 106.8
+   * - ss_cold
+     - 87.3
+     - 125.5
+   * - ss_hot
+     - 91.9
+     - 127.2
+   * - ff_cold
+     - 56.8
+     - 85.1
+   * - ff_hot
+     - 59.8
+     - 86.3
+
+The buffer cell uses 90 fF and 125 fF. On a follower output at tt the pw2dn
+card carried -6.3 uA in the transient against +2.6 uA at the operating
+point, and the pw2nd_05v5 card stopped the buffer bench at 305 ns with a
+time step too small. With the cards in place of the capacitances the buffer
+bench read 4.7 LSB of nonlinearity against 0.07 LSB.
+
+The design attempts are listed in the following table. Attempts 0 to 3 are
+DC sweeps of the buffer with the kit's corner models, outside signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - Gain
+     - INL (LSB)
+     - Sink headroom at ss_cold
+   * - 0, first cut (W = 60 um, L = 0.15 um, sinks on VBN)
+     - 0.90 to 0.945
+     - 0.19 (tt) to 0.67 (ss_cold)
+     - 33 mV
+   * - 1, follower L = 0.5 um, W = 200 um
+     - 0.983 to 0.985
+     - 0.25 at ss
+     - 89 mV
+   * - 2, local sink bias, sinks of 4 um fingers
+     - 0.981 (L = 0.35 um)
+     - 0.12
+     - 153 mV
+   * - 3, sinks of 8 um fingers, follower L = 0.35 um, W = 120 um
+     - 0.981 to 0.983
+     - 0.099
+     - 158 mV
+
+The buffer bench gave the figures in the following table for the chosen
+design (schematic, ``signoff sim signoff/thadrz.toml buffer``). The
+settling figure is the error 0.5 ns before CLKd2 falls, 31 ns after it
+rises, for a full-scale step from common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 18 20
+
+   * - Corner
+     - Gain
+     - INL (LSB)
+     - Sink headroom (mV)
+     - Settling (LSB)
+     - Power (mW)
+   * - tt
+     - 0.9817
+     - 0.070
+     - 201
+     - 0.005
+     - 0.469
+   * - ss_cold
+     - 0.9814
+     - 0.100
+     - 158
+     - 0.003
+     - 0.425
+   * - ss_hot
+     - 0.9810
+     - 0.085
+     - 194
+     - 0.001
+     - 0.443
+   * - ff_cold
+     - 0.9820
+     - 0.060
+     - 210
+     - 0.005
+     - 0.494
+   * - ff_hot
+     - 0.9814
+     - 0.055
+     - 247
+     - 0.006
+     - 0.512
+
+The buffer draws 0.469 mW at tt against its budget of 0.45 mW, 36 uW of it
+in the new bias branch. The follower gate is about 4.7 times larger than in
+the first cut, so the CLKd2 switch now loads the OTA more when it closes.
+
+3  OTA, common-mode feedback and slow-corner settling
+=====================================================
+
+The common-mode error came from the mirror of the CMFB amplifier into the
+PMOS sources, whose drains sat at different voltages, so the ratio was 1.75
+to 1.82 instead of 2. The CMFB diode loads and the PMOS reference diode are
+now cascoded from VCASP, which puts their drains at the folding-node
+voltage. The CMFB pair is 24 um wide, in weak inversion, and the PMOS
+sources are split 60 um fixed and 80 um under CMFB control. The OTA current
+is 320 uA at tt, as before. The common-mode loop gain is 27.9 to 32.0 dB
+(21.7 dB before).
+
+At the slow corners the residue lay in the sample phase. The VREFP bottom
+plates were still settling when PH1S released the top plates, and the
+slower VREFN side then kicked the common mode. The VREFP pfets are about
+2.5 times wider (groups 3 to 9 from 0.42 to 12 um up to 1 to 30 um) and
+the VREFN nfet_01v8_lvt devices were widened to match. The MSB bottom
+plates now reach the references within about 1 mV before PH1S ends at
+ss_cold, and the sample residue is 0.01 to 0.04 LSB.
+
+The design attempts are listed in the following table. Settle figures are
+from the corrected settle bench at ss_cold and ss_hot, and the common-mode
+error from the operating points of the five corners (schematic, extracted
+array where noted).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
-   * - Change
+   * - Attempt
      - Result
-   * - KLU solver, device bypass and a 1 ns step limit
-     - A 400 ns run of the core went from 181 s to 50 s of CPU.
-   * - RC delays in place of delay-cell chains in the clock generator
-     - About 680 fewer transistors and far fewer edges per period.
-   * - ``xtrtol=7`` for the XSPICE logic
-     - A 400 ns run of the whole circuit went from 5470 to 1430 time
-       points (235 s to 64 s of CPU).
+   * - A0, first cut
+     - Settle 0.94 LSB at ss_cold (schematic array). Top plates 0.8 LSB
+       off at the end of the sample phase. Start-up error 15.8 mV at
+       ss_cold.
+   * - A1, VREFP pfets 2.5 times wider
+     - Settle 0.36 LSB. The slower VREFN side kicked the common mode.
+   * - B3, A1 with cascoded CMFB and reference diodes, wider CMFB pair
+     - Static common-mode error -2.0 to +3.7 mV (was -17 to +4.6 mV).
+       Settle 0.78 and 0.44 LSB with the extracted array.
+   * - C1, B3 with the VREFN switches widened
+     - Sample residue 0.01 to 0.04 LSB, settle 0.16 LSB at both slow
+       corners.
+   * - C2, C1 with a tail of 24 units
+     - No settling gain, common-mode spread -1.1 to +7.5 mV. Dropped.
+   * - D1, 4 fixed and 10 controlled PMOS units
+     - Common-mode error -3.0 to +0.4 mV, but 68 to 71 degrees of CMFB
+       margin and a false operating point. Dropped.
+   * - Chosen, C1 with 32 um CMFB diode loads
+     - See the following table.
 
-The tt circuit run then took 1318 s of CPU (22 minutes) on its own, which
-misses the 5-minute budget. In the CI run of commit 2478132, with eight runs
-sharing the 8 cores, the corner runs took 1686 s (ff_hot) to 2120 s
-(ff_cold) of CPU, and one seed ran into the bench's 40-minute limit, which
-is now 60 minutes. That CI run took about 74 minutes of wall time (56 for
-the specification rows, 18 for the planted faults) against the aim of 30
-minutes.
+The chosen design gave the figures in the following table (schematic,
+extracted array).
 
-3  Accuracy of the transient levels
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Result
+   * - buffer_settling (settle bench)
+     - 0.195 LSB at ss_cold, 0.219 LSB at ss_hot (0.151 at tt)
+   * - cmfb_startup (startup bench)
+     - 0.80 (tt), 2.35 (ss_cold), 2.37 (ss_hot), 3.32 (ff_cold) and
+       3.56 mV (ff_hot)
+   * - Loop bench
+     - phase_margin 85.9 to 87.4, sample_phase_margin 89.9 to 92.4,
+       cmfb_phase_margin 75.2 to 78.3 degrees
+   * - Swapped CMFB inputs (the planted fault)
+     - cm_error_mv 462 at tt
+
+Three budgets of the plan are still missed, and no row holds them:
+
+- With the extracted array each top plate carries 0.85 pF to ground and
+  each MSB bottom plate about 0.26 pF, so the flip-loop crossover is 64 to
+  80 MHz against the planned 100 MHz. The OTA error printed at the CLKd2
+  rise is 0.7 to 1.3 LSB, while the levels read before CLKd2 falls meet
+  every row. More tail current is the lever, at the cost of common-mode
+  spread.
+- The OTA's low-frequency loop gain with one output at 1.3 V at ss_hot is
+  about 46.7 dB against the planned 50 dB, because the PMOS cascode keeps
+  only about 0.2 V there. The first cut gave 44.9 dB at that point.
+- The buffer draws 4 % over its power budget (section 2).
+
+4  Capacitor array layout
+=========================
+
+``layout/capdac.py`` draws the array with gdstk. Each half holds 32 columns
+by 33 rows of 2 um by 2 um units at a pitch of 3.9 um by 3.95 um, inside a
+ring of dummies. Every cell of the binary rows is paired with the cell
+mirrored through the half's centre, so every group's centroid sits at the
+centre. Bits 9A, 9B, 8A, 8B and 7 are interleaved cell by cell across 28
+rows, bit 6 fills the next row pair, and bits 5 to 0 and the termination
+sit in the centre rows. Each top plate rises through a via3 to a met4
+strip per column, which a grounded met4 shield flanks at 1.15 um, under a
+grounded met5 plane. Each bottom plate leaves through a via2 to a met2
+track of its group and row. The trim banks fill the top active row, with
+the series stacks drawn as real series MIMs. The array is 292 um by
+142 um. ``doc/capdac_layout.png`` is made from the GDS by
+``python3 layout/capdac.py --png doc/capdac_layout.png``.
+
+The array's configuration runs KLayout and Magic DRC, netgen LVS, Magic
+extraction and the capdac bench at the five corners in 24 CPU seconds.
+Magic finds 2380 MIM units, the 2090 of the schematic and 290 shorted
+dummies. The bench drives both top plates at 1 MHz with every group held
+and gives each group's capacitance to the top plate, wiring included. It
+gave the figures in the following table (extracted array, both halves
+alike).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 18 18 18
+
+   * - Corner
+     - Unit (fF)
+     - Top plate to ground (fF)
+     - MSB error, bits 7, 8, 9 (units)
+     - Trims 1/4, 1/2 (units)
+     - Largest trim step (units)
+   * - tt
+     - 9.607
+     - 879
+     - +0.07, +0.06, -0.15
+     - 0.223, 0.498
+     - 0.279
+   * - ss
+     - 11.60
+     - 879
+     - +0.06, +0.05, -0.12
+     - 0.226, 0.498
+     - 0.275
+   * - ff
+     - 7.879
+     - 879
+     - +0.08, +0.08, -0.18
+     - 0.219, 0.497
+     - 0.283
+
+The unit is 0.36 fF above the schematic's 9.25 fF because each top-plate
+strip passes over its own unit's plate margins, the same for every unit
+within 0.5 %. msb_error_mismatch, over 30 seeds at tt, is at most
+0.30 units.
+
+The layout attempts are listed in the following table (tt, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - Top plate to ground (fF)
+     - Quarter trim (units)
+     - Largest trim step (units)
+     - msb_error (units)
+   * - Side shield 0.4 um from the strips, tracks in group order
+     - 1075
+     - not measured
+     - not measured
+     - about 0.24
+   * - Side shield 1.15 um away, tracks centred and rotated
+     - 879
+     - 0.190
+     - 0.342
+     - 0.157
+   * - No side shield (not kept)
+     - 522
+     - not measured
+     - not measured
+     - less uniform, 0.40 fF a unit of wiring
+   * - Inner series nodes of two top plates (A1)
+     - 879
+     - 0.208
+     - 0.303
+     - 0.147
+   * - A1 with the shield 3 um from the trim row and a met5 slot (A2, kept)
+     - 879
+     - 0.223
+     - 0.279
+     - 0.147
+
+The specification asks for a trim step of at most a quarter unit. With
+weights of 1/4, 1/2, 1 and 2 units the four code steps are w0, w1 - w0,
+w2 - w1 - w0 and w3 - w2 - w1 - w0, and all four stay at or below 0.25
+only for exactly w0 = 0.25 and w1 = 0.5. The binary bank therefore sits on
+the limit, and any parasitic on an inner series node breaks it. The
+quarter trim's node of two bottom plates carries about 1.2 fF to ground
+and sets its loss. trim_step stays open. The fix is a sub-binary bank with
+a fixed piece on each MSB's own bottom plate, so that code 1000 keeps the
+nominal weight, for example 1/4, 4/9, 7/8 and 5/3 units with a fixed 1/3
+unit, 25 units a bank. It changes the calibration range and the logic's
+trim weights, so it needs its own review.
+
+The planted fault capdac_pair_slip puts one unit of bit 9B on the track of
+bit 9A and one of bit 8B on that of 8A. LVS catches it. The array's row
+does not move, because the bit totals are unchanged.
+
+5  Run time of the whole circuit
+================================
+
+The circuit bench simulates 113 clock periods: two under reset, the
+first conversions of the eight codes in the logic's idle cycles after
+reset release, 72 cycles of calibration and the eight codes again. The
+design attempts on its CPU time at tt are listed in the following table.
+Each figure is ngspice's analysis time of one run (schematic, extracted
+array from the fourth row on), with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Change
+     - CPU (s)
+     - Run
+   * - First cut, kit junction cards on the buffer wells, 130 periods
+     - 1318 to 1640
+     - CI run of commit 2478132, design review
+   * - Well junctions as capacitances
+     - 887
+     - ``build/signoff/base_tt``
+   * - First conversions moved into the idle cycles, 113 periods
+     - 784
+     - ``build/signoff/lead_tt1``
+   * - Trapezoidal rule, 2 ns step limit (was Gear at 1 ns), vntol 10 uV,
+       abstol 0.1 nA, and only the measured nodes saved
+     - 416
+     - ``build/signoff/lead_tt2``
+   * - 4 ns step limit (not kept)
+     - 393
+     - copy of that deck
+   * - chgtol 1e-13, reltol 2e-3 or trtol 14 (not kept)
+     - 287 to 350
+     - copies of that deck
+
+Saving only the measured nodes changed nothing measurable. In a 1.8 us
+part of the run, the trapezoidal rule took 108 s against 140 s for Gear at
+the same 1 ns limit, with 4832 time points against 7809, and vntol and
+abstol took the 2 ns run from 87 s to 64 s. The looser charge, relative or
+truncation tolerances moved the first-block levels by 0.06 to 0.14 LSB
+against the quarter-step run, so they were not kept. The CPU time of a
+run depends on the load of the machine: with eight runs sharing the 8 cores a circuit
+run takes 410 to 500 CPU seconds, and the final ``make typ`` run took 553
+seconds beside the crossings and two other circuit runs. The budget of 6
+CPU minutes is still missed and stays in the pending list.
+
+One CI run holds 15 circuit runs (five corners, eight seeds at tt, the
+stressed array and the planted fault trims_frozen) and the shorter
+benches. The whole of CI, run as CI runs it on commit 0a011f5 in a fresh
+clone with an empty HOME on 8 cores, took 36.8 minutes of wall time and
+171.3 minutes of user and 1.0 minute of system CPU time, against the budget
+of 150 CPU minutes. Its circuit runs took 567 to 636 CPU seconds each,
+because two to four runs of other work shared the machine. The start-up
+bench and the planted fault cmfb_inputs_swapped, which reruns it at every
+corner, took about 27 CPU minutes together. The trapezoidal rule at 2 ns
+would cut that to about 10 minutes, but it moved the start-up figure from
+1.9 mV (Gear, 0.25 ns) to 3.1 mV, so the bench keeps Gear at 1 ns (2.3 mV).
+The budget is missed and stays in the pending list with the circuit run's.
+
+6  Accuracy of the transient levels
 ===================================
 
-The DNL rows need the output levels to about 0.1 mV. Runs of the settle
-bench at tt with the same netlist and different simulator settings gave the
-differences in the following table between a normal conversion and a
-stretched one of the same code, both read where the falling CLKd2 edge
-crosses 90 % of VDD.
+The DNL rows need the output levels to about 0.05 LSB (49 uV). The check
+is a rerun of the tt circuit run at a quarter of its step limit
+(``make converge``, which runs ``tools/converge.py`` on the ``make typ``
+run). It compares every level of both blocks. The calibrated block is
+compared only where both runs chose the same trims, because a trim
+decision that flips between the runs moves every level.
+
+The record of the final circuit is in the following table, from
+``make converge`` on the tt run of ``build/signoff/typ`` (2 ns step limit,
+553 CPU seconds with other runs sharing the machine) and its rerun at
+0.5 ns (799 CPU seconds). Changes are normal minus quarter, in LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Code
+     - First block, trims at mid-code (LSB)
+     - Calibrated block, not compared (LSB)
+   * - 0
+     - +0.020
+     - -0.039
+   * - 127
+     - -0.006
+     - -0.031
+   * - 128
+     - +0.010
+     - -0.003
+   * - 255
+     - -0.026
+     - +0.003
+   * - 256
+     - -0.016
+     - -0.101
+   * - 511
+     - +0.004
+     - -0.037
+   * - 512
+     - -0.013
+     - -0.031
+   * - 1023
+     - -0.000
+     - -0.039
+
+Every level of the first block moved by less than 0.026 LSB, within the
+0.05 LSB that the DNL rows need. The two runs chose different trims (bit 8
+of the N half 7 against 8, bit 9 of the P half 8 against 9), so
+``make converge`` then reruns both step limits with the run's final trims
+held from the start (``tools/converge.py --hold-trims``, which ties the
+trim buffers' inputs to the rails in copies of the deck). That record is in
+the following table (2 ns run 562 CPU seconds, 0.5 ns run 729 CPU seconds).
+With the trims held, the first block also converts with the final trims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Code
+     - First block (LSB)
+     - Calibrated block (LSB)
+   * - 0
+     - +0.001
+     - +0.016
+   * - 127
+     - +0.022
+     - -0.029
+   * - 128
+     - +0.026
+     - -0.006
+   * - 255
+     - -0.008
+     - -0.014
+   * - 256
+     - -0.020
+     - -0.008
+   * - 511
+     - -0.006
+     - +0.009
+   * - 512
+     - +0.012
+     - +0.004
+   * - 1023
+     - -0.021
+     - +0.009
+
+Every level behind the DNL and function figures moved by less than
+0.029 LSB. A repeat of a code within one run is not used as a check.
+
+Calibration decisions themselves depend on the time steps. The run of
+``build/signoff/lead_tt2`` (2 ns) chose trims p 8, 8, 8 and n 7, 7, 8 for
+bits 7, 8 and 9, and its quarter-step rerun p 8, 9, 10 and n 8, 8, 9. The
+comparator decides on signals of about 0.1 mV there, where the numerical
+error of the transient is of the same order. Both runs met dnl_calibrated
+(0.13 and 0.08 LSB at code 512). In silicon the decision noise of about
+0.2 LSB a comparison (noise bench) is larger, and the model is to carry it.
+
+Earlier records of the settle bench, with the kit's junction cards still
+on the buffer wells, are in the following table: the differences between a
+normal and a stretched conversion of the same code.
 
 .. list-table::
    :header-rows: 1
@@ -189,18 +675,146 @@ crosses 90 % of VDD.
      - 0.04
      - 1.31
 
-The full-scale level itself moved by about 2 mV between the 0.5 ns and the
-0.1 ns step limits. The settle bench therefore runs with a 0.1 ns limit,
-which costs about four times the CPU. The circuit bench runs with a 1 ns
-limit to stay within the time of a CI run, so its levels carry a scatter of
-the order of 1 LSB, which bears directly on the function and DNL rows. This
-is the first item for the next round of work, together with the corners.
+The settle bench still runs with Gear and a 0.1 ns limit.
 
-Reading the levels inside the falling CLKd2 edge added to the scatter: the
-falling CLK edge moves the high output by about 2 mV at ss_hot before CLKd2
-has fallen, the same in every period, and a reading at a threshold crossing
-of CLKd2 landed on that movement at a point set by the time steps. The
-benches now read the outputs 0.5 ns before CLK falls. The movement itself
-is a finding in its own right: its path from the clock to the output was
-not found, it would reach any stage that samples at the falling CLKd2 edge,
-and it stays open with the output level bow of section 1.4.
+7  Corners and mismatch
+=======================
+
+The CI run of commit 0a011f5 gave the circuit figures in the following
+table (schematic with the extracted array). DNL is the worst of the three
+MSB transitions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Run
+     - Code error (LSB)
+     - Full scale (V)
+     - DNL after (LSB)
+     - DNL before (LSB)
+     - Power (mW)
+     - CPU (s)
+   * - tt
+     - 0.145
+     - 0.978
+     - 0.127
+     - 0.157
+     - 1.225
+     - 612
+   * - ss_cold
+     - 0.168
+     - 0.978
+     - 0.200
+     - 0.173
+     - 1.139
+     - 582
+   * - ss_hot
+     - 0.125
+     - 0.977
+     - 0.091
+     - 0.134
+     - 1.169
+     - 567
+   * - ff_cold
+     - 0.102
+     - 0.979
+     - 0.085
+     - 0.182
+     - 1.279
+     - 626
+   * - ff_hot
+     - 0.092
+     - 0.978
+     - 0.115
+     - 0.196
+     - 1.324
+     - 618
+   * - eight seeds at tt
+     - 0.085 to 0.170
+     - 0.978
+     - 0.072 to 0.164
+     - 0.114 to 0.224
+     - 1.134 to 1.255
+     - 574 to 637
+
+Calibration ended after 91.5 cycles in every run, and the stressed array
+gave 0.046 LSB after calibration. ``make corners`` and ``make mc`` on the
+same circuits before the VCM initial condition was added to the circuit
+bench gave DNL after calibration of 0.098 to 0.206 LSB at the corners and
+0.074 to 0.228 LSB over the seeds, in 8.4 minutes of wall time (39 CPU
+minutes) and 15.3 minutes (70 CPU minutes, nine runs) on 8 cores.
+
+8  Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the specification's ranges with ``make crossings`` (``crossings/crossings.toml``,
+schematic with the extracted array). The crossings are slow and cold with
+typical passives (ss_cold_rc_typical, ss, 1.7 V, -20 C), fast and hot at
+low supply (ff_hot_low_supply, ff, 1.7 V, 85 C, low R and C), slow
+transistors with low R and C (ss_cold_rc_low and ss_hot_rc_low) and fast
+transistors with high R and C (ff_cold_rc_high and ff_hot_rc_high, 1.9 V).
+The figures are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - Buffer INL (LSB)
+     - Sink headroom (mV)
+     - Settling (LSB)
+     - Phase margins flip, sample, CM (deg)
+     - CM error (mV)
+     - Output noise (LSB)
+   * - ss_cold_rc_typical
+     - 0.100
+     - 158
+     - 0.148
+     - 87.7, 91.9, 77.5
+     - 2.24
+     - 0.242
+   * - ff_hot_low_supply
+     - 0.057
+     - 247
+     - 0.086
+     - 85.9, 90.0, 76.4
+     - 1.47
+     - 0.250
+   * - ss_cold_rc_low
+     - 0.100
+     - 158
+     - 0.089
+     - 87.0, 91.4, 77.0
+     - 1.96
+     - 0.243
+   * - ss_hot_rc_low
+     - 0.085
+     - 194
+     - 0.029
+     - 86.0, 90.6, 77.3
+     - 1.94
+     - 0.278
+   * - ff_cold_rc_high
+     - 0.060
+     - 210
+     - 0.427
+     - 85.8, 91.0, 75.8
+     - 3.35
+     - 0.189
+   * - ff_hot_rc_high
+     - 0.055
+     - 247
+     - 0.154
+     - 85.8, 90.5, 76.7
+     - 3.41
+     - 0.221
+
+Every figure meets the limit of its row. The settling figure of
+ff_cold_rc_high (0.43 LSB) is within the 0.5 LSB limit, but it is larger
+than at the other crossings, and it is at the fast and cold corner where
+the settle bench starts from a false bias point (section 1.3). It was not
+examined further. The whole circuit was not run at the crossings, and the
+array's bench, which has no transistors, was not run there either, since
+its capacitor corners are the locked ones.

@@ -185,12 +185,18 @@ severity, fix and the test or run that covers it.
      - The common mode sat 15.7 mV off at ss_cold with 21.7 dB of
        common-mode loop gain.
      - Moderate
-     - See the design notes, OTA and common-mode feedback.
+     - The CMFB diode loads and the PMOS reference diode are cascoded from
+       VCASP, so the mirror into the PMOS sources holds its ratio, with a
+       wider CMFB pair. Common-mode loop gain 27.9 to 32.0 dB.
      - cmfb_startup at every corner
    * - R18
      - About 0.4 LSB of the previous full-scale conversion was left at the
        slow corners, which the midcode step took twice (dnl_calibrated
        0.79 LSB at ss_cold).
      - Serious
-     - See the design notes, OTA and common-mode feedback.
+     - The residue lay in the sample phase, where the VREFP bottom plates
+       were still settling when PH1S ended. The VREFP and VREFN sampling
+       switches are about 2.5 times wider. The settle bench also took its
+       final values from periods that carried the same residue, and now
+       repeats the code instead.
      - dnl_calibrated at ss_cold and ss_hot, buffer_settling

@@ -28,52 +28,70 @@ against the lower array with an auto-zeroed comparator.
 ## Results
 
 The table lists every row of the specification with its figure at the
-typical corner (tt, 1.8 V, 27 C) unless a corner is named. All figures come
-from the CI sign-off run (`signoff run signoff/thadrz.toml`) of commit
-2478132, whose circuits, logic and benches this table's commit keeps, on
-transistor-level schematics with
-estimated wire loads and no extracted layout. Rows whose bench is not built
-yet show no figure, and `signoff/pending` lists them with every row that is
-missed at some corner. The first cut converts and calibrates at every corner
-but misses the function rows: its output levels bow by up to 2.5 LSB at tt
-near codes 255 and 256, and the levels that the circuit bench reads scatter
-by about 1 mV with the simulator's time steps.
+typical corner (tt, 1.8 V, 27 C) and at its worst corner. All figures
+come from the CI sign-off run (`signoff run` on each configuration) of
+commit 0a011f5, whose circuits, logic and benches later commits change in
+comments only, on transistor-level schematics with the capacitor array
+drawn and extracted. Levels from the circuit bench at tt move by
+at most 0.029 LSB when the run is repeated at a quarter of its step limit
+with the same trims (design notes, section 6), which bounds the numerical
+error of the DNL and function figures. Rows whose bench is not built yet show no figure, and
+`signoff/pending` lists them with every row that is missed.
 
-| Row | Limit | tt figure | Bench | Source |
-|---|---|---|---|---|
-| function_typical | at most 1 LSB | 2.52 LSB (missed) | circuit | schematic |
-| function | at most 1 LSB, every corner | 2.52 LSB (missed at every corner) | circuit | schematic |
-| full_scale | 0.9 to 1.1 V | 0.928 V (0.891 V at ff_hot) | circuit | schematic |
-| dnl_calibrated | at most 0.5 LSB | 0.19 LSB (missed at the other corners) | circuit | schematic |
-| dnl_calibrated_mismatch | at most 0.5 LSB, 8 seeds | seed 4 0.21 LSB, six seeds stopped | circuit | schematic |
-| dnl_uncalibrated | printed | 0.72 LSB | circuit | schematic |
-| calibration_cycles | at most 100 | 91.5 | circuit | schematic |
-| buffer_settling | at most 0.5 LSB, ss_cold and ss_hot | 0.48 LSB at ss_cold, 0.52 LSB at ss_hot (missed) | settle | schematic |
-| phase_margin | at least 60 deg | 82.0 deg | loop | schematic |
-| sample_phase_margin | at least 60 deg | 94.6 deg | loop | schematic |
-| cmfb_phase_margin | at least 60 deg | 81.3 deg | loop | schematic |
-| cmfb_startup | at most 10 mV | 5.6 mV (15.7 mV at ss_cold) | startup | schematic |
-| power | at most 2 mW | 1.22 mW | circuit | schematic |
-| output_noise (stretch) | below 0.3 LSB | 0.23 LSB, estimate from .noise plus kT/C | noise | schematic |
-| sfdr | at least 62 dB | not built | model | model |
-| sndr (stretch) | at least 58 dB | not built | model | model |
-| midcode_step_model | printed | not built | model | model |
-| midcode_step_circuit | printed | 0.087 LSB | circuit | schematic |
-| model_agreement_lsb (goal) | at most 0.25 LSB | not built | model and circuit | model |
-| logic_bench | 0 failures | not built | logic | model |
-| logic_reset | 0 unknowns | not built | logic | model |
-| route_violations | 0 | not built | flow | layout of the logic |
-| setup_slack | at least 0 ns | not built | flow | layout of the logic |
-| hold_slack | at least 0 ns | not built | flow | layout of the logic |
-| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.20 LSB (1.34 LSB before calibration) | circuit_stressed | schematic |
+The rows are listed in the following table. "Schematic" means every block
+as a transistor-level schematic with estimated wire loads, and the
+capacitor array as its extracted layout.
+
+| Row | Limit | tt | Worst (corner) | Bench | Source |
+|---|---|---|---|---|---|
+| function_typical | at most 1 LSB | 0.145 LSB | 0.145 LSB (tt) | circuit | schematic |
+| function | at most 1 LSB | 0.145 LSB | 0.168 LSB (ss_cold) | circuit | schematic |
+| full_scale | 0.9 to 1.1 V | 0.978 V | 0.977 V (ss_hot) | circuit | schematic |
+| dnl_calibrated | at most 0.5 LSB | 0.127 LSB | 0.200 LSB (ss_cold) | circuit | schematic |
+| dnl_calibrated_mismatch | at most 0.5 LSB, 8 seeds | 0.072 to 0.164 LSB | 0.164 LSB (seed 7) | circuit | schematic |
+| dnl_uncalibrated | printed | 0.157 LSB | 0.196 LSB | circuit | schematic |
+| calibration_cycles | at most 100 | 91.5 | 91.5 (ss_cold) | circuit | schematic |
+| buffer_settling | at most 0.5 LSB, ss_cold and ss_hot | not run | 0.219 LSB (ss_hot) | settle | schematic |
+| phase_margin | at least 60 deg | 85.9 deg | 85.9 deg (ss_hot) | loop | schematic |
+| sample_phase_margin | at least 60 deg | 90.7 deg | 89.9 deg (ff_hot) | loop | schematic |
+| cmfb_phase_margin | at least 60 deg | 76.5 deg | 75.2 deg (ff_cold) | loop | schematic |
+| cmfb_startup | at most 10 mV | 0.80 mV | 3.56 mV (ff_hot) | startup | schematic |
+| power | at most 2 mW | 1.23 mW | 1.23 mW (tt) | circuit | schematic |
+| output_noise (stretch) | below 0.3 LSB | 0.24 LSB | 0.28 LSB (ss_hot), estimate from .noise plus kT/C | noise | schematic |
+| sfdr | at least 62 dB | not built | not built | model | model |
+| sndr (stretch) | at least 58 dB | not built | not built | model | model |
+| midcode_step_model | printed | not built | not built | model | model |
+| midcode_step_circuit | printed | 0.127 LSB | 0.127 LSB (tt) | circuit | schematic |
+| model_agreement_lsb (goal) | at most 0.25 LSB | not built | not built | model and circuit | model |
+| logic_bench | 0 failures | not built | not built | logic | model |
+| logic_reset | 0 unknowns | not built | not built | logic | model |
+| route_violations | 0 | not built | not built | flow | layout of the logic |
+| setup_slack | at least 0 ns | not built | not built | flow | layout of the logic |
+| hold_slack | at least 0 ns | not built | not built | flow | layout of the logic |
+| buffer_inl (project) | at most 0.3 LSB | 0.070 LSB | 0.100 LSB (ss_cold) | buffer | schematic |
+| buffer_sink_headroom (project) | at least 100 mV, ss_cold | not run | 158 mV (ss_cold) | buffer | schematic |
+| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.046 LSB | 0.046 LSB (tt) | circuit_stressed | schematic |
+
+The drawn array has its own configuration (`signoff run signoff/capdac.toml`),
+with zero DRC errors in KLayout and Magic, an LVS match and the rows in the
+following table, all from its extracted layout.
+
+| Row (project) | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| msb_error | at most 0.5 units | 0.147 units | 0.179 units (ff) |
+| msb_error_mismatch | at most 0.5 units, 30 seeds at tt | 0.098 to 0.30 units | 0.30 units (seed 19) |
+| trim_step | at most 0.25 units | 0.279 units | 0.283 units (ff_cold), missed and pending |
+| trim_range_low | at least 1.5 units | 2.00 units | 2.00 units |
+| trim_range_high | at least 1.5 units | 1.72 units | 1.71 units (ff) |
 
 ## Use
 
-The first command installs the Python packages, builds the logic and runs
-the whole circuit at typical (reset, calibration, then the codes around the
-three MSB transitions). The second runs the tests and the sign-off, and is
-the command that CI runs. Both need ngspice 45, Verilator, the SKY130 PDK
-under `$PDK_ROOT` and the `signoff` command, as on the project's machines.
+The first command installs the Python packages, builds the logic and the
+array's GDS, and runs the whole circuit at typical (reset, calibration,
+then the codes around the three MSB transitions). The second runs the
+tests and the sign-off, and is the command that CI runs. Both need
+ngspice 45, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT` and the `signoff` command, as on the project's machines.
 
 ```
 python3 -m pip install -r requirements.txt && make typ
@@ -81,8 +99,17 @@ make check
 ```
 
 `make check` runs the Python tests and then `signoff run` on every
-configuration in `signoff/`. `make tables` writes gm/ID and delay tables of
-the kit devices and cells to `build/tables/`.
+configuration in `signoff/`. Other targets are listed in the following
+table. Each writes its runs under `build/signoff/`.
+
+| Target | Runs |
+|---|---|
+| `make tables` | gm/ID and delay tables of the kit devices and cells, in `build/tables/` |
+| `make corners` | The whole circuit at the five corners |
+| `make mc` | The whole circuit at tt and its eight mismatch seeds |
+| `make layout` | The array's GDS, its DRC, LVS, extraction and bench, then the whole circuit at tt on it |
+| `make converge` | The tt circuit run and its rerun at a quarter of the step limit, with the change of every level |
+| `make crossings` | The block benches at the crossings of the supply, temperature and process ranges |
 
 `signoff` is a tool that the project needs and does not contain. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
@@ -97,10 +124,13 @@ that everything that failed is on the pending list.
 | `benches/` | ngspice decks and their post-processing scripts |
 | `measure/` | DNL, INL and log readers used by the benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `layout/` | gdstk script of the capacitor array and its picture |
+| `signoff/` | Sign-off configurations of the DAC and the drawn array, the locked limits and the pending list |
+| `crossings/` | Configuration of the block benches at the crossings of the specification's ranges |
+| `tools/` | Design tables and the step-limit rerun of the circuit bench |
+| `doc/` | Design review table, design notes and the layout picture |
 
 ## Packages
 
-The Python code uses numpy, scipy and pytest from PyPI. No package was
-substituted.
+The Python code uses numpy, scipy, pytest and gdstk from PyPI. No package
+was substituted.
