@@ -76,8 +76,9 @@ severity, fix and the test or run that covers it.
      - Serious
      - Separate DNL rows for corners and for eight seeds at tt, circuit run
        budgeted at 5 CPU minutes, faults aimed at short rows.
-     - CPU time of the tt circuit run (1318 s, over the budget) and CI wall
-       time, both in the design notes
+     - CPU time of the tt circuit run (416 s, over the budget) and of one CI
+       run (172 CPU minutes, over the budget of R14), both in the design
+       notes
    * - R7
      - Calibrating bit 8 with bit 9 on VREFN left only a quarter of the array
        on VREFP and moved the top plates by 0.125 V.
@@ -97,7 +98,8 @@ severity, fix and the test or run that covers it.
        is 0.286 unit and a quarter-unit trim cannot be drawn.
      - Moderate
      - The half and quarter trims are two and four units in series.
-     - circuit bench trim codes, DRC of the drawn array (not built yet)
+     - circuit bench trim codes, DRC of the drawn array, trim weights of the
+       extracted array in the capdac bench (trim_step, still open)
    * - R10
      - With the logic on falling CLK and the sample phase ending at the same
        edge, the code raced the release of the bottom plates.
