@@ -484,6 +484,12 @@ nominal weight, for example 1/4, 4/9, 7/8 and 5/3 units with a fixed 1/3
 unit, 25 units a bank. It changes the calibration range and the logic's
 trim weights, so it needs its own review.
 
+``make layout`` builds the GDS, runs the array's configuration (SIGNOFF
+OPEN, with trim_step the only open row) and then the circuit at tt on the
+extracted array. Run once on the final commit, it gave the same circuit
+figures as the CI run (code error 0.145 LSB, DNL after calibration
+0.127 LSB) in 9.9 CPU minutes.
+
 The planted fault capdac_pair_slip puts one unit of bit 9B on the track of
 bit 9A and one of bit 8B on that of 8A. LVS catches it. The array's row
 does not move, because the bit totals are unchanged.
