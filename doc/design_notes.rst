@@ -553,7 +553,15 @@ bench and the planted fault cmfb_inputs_swapped, which reruns it at every
 corner, took about 27 CPU minutes together. The trapezoidal rule at 2 ns
 would cut that to about 10 minutes, but it moved the start-up figure from
 1.9 mV (Gear, 0.25 ns) to 3.1 mV, so the bench keeps Gear at 1 ns (2.3 mV).
-The budget is missed and stays in the pending list with the circuit run's.
+The whole of CI was run once more the same way on commit b0f2d53, whose
+circuits and benches differ from 0a011f5 in one comment, with nothing else
+running on the machine. It passed in 37.7 minutes of wall time and took
+189.0 minutes of user and 1.1 minutes of system CPU time, with circuit runs
+of 510 to 678 CPU seconds. With eight runs at once on the 8 cores each run
+costs 25 to 60 % more CPU time than the 416 s of a run beside two or three
+others, so the figure depends on the machine's load as much as on the
+deck. The budget is missed and stays in the pending list with the circuit
+run's.
 
 6  Accuracy of the transient levels
 ===================================
