@@ -7,14 +7,15 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL    := build/ctrl/ctrl_select.so build/ctrl/ctrl_trim.so
 RTL     := rtl/thadrz_ctrl.sv
+MODEL   := build/model/run_model.vvp
 
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSES := ss_cold_rc_typical,ff_hot_low_supply,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 JOBS    ?= $(shell nproc)
 
-.PHONY: all ctrl benches array tables typ corners mc crossings layout converge test check clean
+.PHONY: all ctrl model-sim benches array flow model cal-long datasheet tables typ corners mc crossings layout converge test check clean
 
-all: ctrl benches array
+all: ctrl benches array model-sim
 
 #-------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -32,6 +33,15 @@ build/ctrl/%.so: rtl/%.v $(RTL)
 	g++ --shared -Wl,-Bsymbolic build/ctrl/$*_obj_dir/verilator_shim.o \
 	    build/ctrl/$*_obj_dir/verilated.o build/ctrl/$*_obj_dir/verilated_threads.o \
 	    build/ctrl/$*_obj_dir/Vlng__ALL.a -pthread -lpthread -o $@
+
+#-------------------------------------------------------------------------------
+# Real-number model in Icarus
+#-------------------------------------------------------------------------------
+model-sim: $(MODEL)
+
+$(MODEL): model/run_model.sv model/thadrz_model.sv $(RTL)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
 #-------------------------------------------------------------------------------
 # Generated netlists
@@ -54,6 +64,12 @@ array: build/layout/capdac.gds
 
 build/layout/capdac.gds: layout/capdac.py
 	$(PYTHON) layout/capdac.py
+
+#-------------------------------------------------------------------------------
+# Calibration logic through the stock OpenROAD flow
+#-------------------------------------------------------------------------------
+flow:
+	bash flow/run.sh
 
 #-------------------------------------------------------------------------------
 # Design tables
@@ -86,9 +102,22 @@ converge: typ
 	$(PYTHON) tools/converge.py build/signoff/typ/spec/circuit/tt
 	$(PYTHON) tools/converge.py build/signoff/typ/spec/circuit/tt --hold-trims
 
+# The model against the transistors at every corner, then long records
+model: all
+	$(SIGNOFF) sim signoff/thadrz.toml model circuit --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/model
+	$(PYTHON) tools/compare_model.py build/signoff/model | tee build/signoff/model/compare.txt
+
+cal-long: all
+	$(SIGNOFF) sim signoff/thadrz.toml model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/cal_long
+	$(PYTHON) tools/cal_long.py build/signoff/cal_long -j $(JOBS) | tee build/signoff/cal_long/records.txt
+
 layout: all
 	$(SIGNOFF) run signoff/capdac.toml
 	$(SIGNOFF) sim signoff/thadrz.toml circuit --corner tt --samples 0 --out build/signoff/layout_tt
+
+# Curves of the datasheet from the last whole sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/thadrz --out doc
 
 #-------------------------------------------------------------------------------
 # Tests and sign-off

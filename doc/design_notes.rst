@@ -832,3 +832,394 @@ the settle bench starts from a false bias point (section 1.3). It was not
 examined further. The whole circuit was not run at the crossings, and the
 array's bench, which has no transistors, was not run there either, since
 its capacitor corners are the locked ones.
+
+9  Real-number model
+====================
+
+``model/thadrz_model.sv`` is a real-number model of the analog part around
+the real logic ``rtl/thadrz_ctrl.sv``. It runs in Icarus Verilog 13 and is
+built by ``make model-sim`` (part of ``make all``) into
+``build/model/run_model.vvp``. ``model/run_model.sv`` drives it as the
+circuit bench drives the transistors: reset, the eight measured codes in the
+idle cycles, calibration, the eight codes again, and optionally a full ramp
+and a coherent tone.
+
+9.1  Equations
+--------------
+
+In each period the model takes the selects and trims that the logic set at
+the falling CLK edge and keeps the charge of each top plate from the sample
+phase to the flip. With e the move of top plate h, C_hk the capacitance from
+bottom plate k (of either half) to top plate h, Vs and Vf a plate's voltage
+in the sample and flip phases, Vo the OTA outputs, A the OTA's gain at the
+output level and Vos its input offset, it solves
+
+.. code-block:: text
+
+   Ch*e_h - Ctops*e_o = sum_k C_hk*(Vf_k - Vs_k)      (each top plate)
+   e_P - e_N          = -(Vo_P - Vo_N)/A - Vos/(1 + A)
+   Vo_P + Vo_N        = 2*Vcm
+
+where Ch is every capacitance on top plate h. A trim that is off stays on
+VREFN in both phases and drops out. A is taken again at the solved output,
+twice. Each output goes through the buffer's DC transfer curve, and the
+output noise is added as a seeded Gaussian. The comparator decides the sign
+of the OTA outputs' difference plus its offset and a seeded Gaussian
+decision noise, with the sense that the comparator bench measured, and the
+logic captures the decision on the next rising CLK edge. With a mismatch
+seed each unit of each group is drawn on its own with the kit's MIM
+mismatch of 0.47 % over the square root of the area (0.235 % for a 2 um by
+2 um unit), on top of the extracted capacitance of its group.
+
+9.2  Parameters from block simulations
+--------------------------------------
+
+The model bench (``benches/model_bench.py``, the ``model`` bench of
+``signoff/thadrz.toml``) runs three ngspice decks at the corner through the
+sign-off header and netlist, writes ``params.txt`` from them alone and then
+runs the model. The decks and what they give are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Deck
+     - Simulation
+     - Parameters
+   * - blocks
+     - AC at 1 MHz of the extracted array with each top plate driven in
+       turn and every bottom plate held, DC sweeps of the OTA open loop
+       (from balance to either rail) and of the buffer with CLKd2 closed
+     - 2 x 50 plate capacitances, top-plate capacitances, OTA gain table,
+       offset and output common mode, buffer curve
+   * - comparator
+     - Transient of bias, clock generator and comparator, one input step of
+       50 uV a period from -175 to +175 uV
+     - residual offset (to 50 uV) and sense
+   * - noise
+     - The noise bench's own deck
+     - output noise and decision noise, each with kT/C of the array
+
+The comparator deck runs with a 5 ns step limit. Its eight decisions at tt
+were the same with a 1 ns limit, which took 27 s instead of 18 s.
+The model then runs once with the nominal array and no noise, as the
+transistor run has it, for the midcode step, the DNL figures and the trim
+codes, and three times with mismatch and noise seeds 1 to 3 for a
+4096-point full-scale tone on bin 491 (1.199 MHz), whose worst SFDR and
+SNDR it prints. The first seed also records the full ramp. One model bench
+run took 74 to 89 CPU seconds at tt (16 s blocks, 18 s comparator, 42 s
+noise, the rest the model), with other runs sharing the machine.
+
+9.3  Results
+------------
+
+The model bench gave the figures in the following table in the
+``make model`` run of this section (``build/signoff/model``), from the
+schematic blocks with the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - SFDR (dB)
+     - SNDR (dB)
+     - Midcode step (LSB)
+     - DNL after cal. (LSB)
+     - Ramp INL (LSB)
+     - OTA gain (dB)
+     - Decision noise (uV)
+   * - tt
+     - 80.1
+     - 59.6
+     - -0.002
+     - 0.084
+     - 0.152
+     - 53.2
+     - 90.4
+   * - ss_cold
+     - 77.9
+     - 59.6
+     - 0.021
+     - 0.077
+     - 0.160
+     - 54.3
+     - 84.6
+   * - ss_hot
+     - 70.6
+     - 58.9
+     - 0.022
+     - 0.077
+     - 0.290
+     - 52.9
+     - 92.6
+   * - ff_cold
+     - 80.8
+     - 60.4
+     - -0.032
+     - 0.102
+     - 0.116
+     - 53.1
+     - 91.1
+   * - ff_hot
+     - 80.6
+     - 59.9
+     - -0.032
+     - 0.102
+     - 0.093
+     - 51.8
+     - 108.8
+
+The SFDR is set by the buffer's third-order bow, which is largest at ss_hot
+(ramp INL 0.29 LSB). The SNDR is close to the 61.96 dB of an ideal 10-bit
+quantizer less the estimated output noise of 0.19 to 0.27 LSB rms. The
+comparator's residual offset came out below the 50 uV step of its deck at
+every corner, because without mismatch it has no offset beyond its charge
+injection.
+
+10  Logic bench and reset test
+==============================
+
+``benches/logic.sh`` (the ``logic`` bench) compiles two Icarus testbenches
+into ``build/logic`` and prints their counts. ``model/logic_bench.sv``
+checks the logic around the model with an ideal parameter set that the
+runner writes, one simulation a case. Every case checks the DNL before
+calibration against the planted error within 0.1 LSB, CAL_DONE between 60
+and 100 cycles after reset release, the final trim codes of both halves
+within one code of the code that cancels the planted error, the DNL after
+calibration within 0.2 LSB, and 38 codes of the data path (selects one
+rising edge after D is set, levels two edges after, within 0.05 LSB of the
+line of the array as trimmed). The cases and their results in the last run
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Case
+     - Planted error (units)
+     - DNL before at 128, 256, 512 (LSB)
+     - Trim codes P/N of bits 7, 8, 9
+   * - ideal
+     - none
+     - 0, 0, 0
+     - 8/8, 8/8, 8/8
+   * - bit9_p
+     - +1 on the P half of 9A
+     - 0, 0, +0.499
+     - 8/8, 8/8, 6/6
+   * - bit8_split
+     - -0.75 on P 8A and on N 8B
+     - 0, -0.750, +0.751
+     - 9/8, 12/11, 9/9
+   * - bit7_n
+     - +0.75 on the N half of bit 7
+     - +0.374, -0.375, -0.375
+     - 7/6, 8/8, 8/8
+   * - all_three
+     - all of the above
+     - +0.375, -1.125, +0.875
+     - 7/6, 11/11, 6/6
+   * - reset_mid
+     - all of the above, RST_N low during the bit 8 search
+     - as all_three
+     - as all_three
+   * - noisy
+     - all of the above, 90 uV rms decision noise, seed 1
+     - as all_three
+     - 7/6, 11/10, 5/5 (not judged), DNL after within 0.3 LSB
+
+In reset_mid the trims read mid code and CAL_DONE is low 1 ns after RST_N
+falls, and the second calibration ends 91.5 cycles after release with the
+right codes. ``model/reset_test.sv`` runs the logic alone from unknown
+registers with known inputs, and counts every output bit that is unknown
+after the first falling edge in reset, during four reset cycles and during
+120 cycles after release. The data register is left out of the reset on
+purpose, because conversion goes on while RST_N is low, so the count starts
+after the first falling edge. The bench gave ``failures = 0`` and
+``reset_unknowns = 0`` in 1.4 CPU seconds. With scratch copies of the logic
+outside the project, the counts caught a trial code left out of the reset
+(56 unknowns), a mean left unapplied (14 failures), halves not exchanged
+(39), a wrong termination select (266) and a wait of 30 cycles (7).
+
+11  Logic layout
+================
+
+``flow/run.sh`` (the ``flow`` bench and ``make flow``) takes
+``rtl/thadrz_ctrl.sv`` through the stock OpenROAD flow on sky130hd with
+``flow/config.mk`` and ``flow/constraint.sdc``, with the slang front end
+and repair at a slow and a fast corner. The slow Liberty is ss at 1.60 V
+and -40 C, which at this supply is slower than hot because of temperature
+inversion (setup slack 4.98 ns against 5.54 ns with the hot view), and the
+fast one ff at 1.95 V and -40 C. After routing, ``flow/sta.tcl`` times the
+routed database with its parasitics at each corner alone with a 5 % derate
+(early 0.95, late 1.05 on cells and nets). Outputs must settle within 10 ns
+of the falling edge. The last run gave 0 route violations, a worst setup
+slack of 4.98 ns (slow corner, register to trim_p[2]) and a worst hold slack
+of 0.25 ns (fast corner), with 387 cells and 4078 um2, in 164 CPU seconds.
+Both corners use the one nominal-RC parasitic extraction of the flow. The
+power of 0.057 mW at tt is OpenSTA's vectorless estimate.
+
+12  Planted faults
+==================
+
+Each planted fault is a patch that the sign-off applies to a copy. They are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cmfb_inputs_swapped
+     - CMFB amplifier inputs exchanged, so the common-mode loop is positive
+     - cmfb_startup
+   * - trims_frozen
+     - Trim outputs of the logic wired to the reset code
+     - dnl_calibrated_stressed
+   * - capdac_pair_slip
+     - One unit of a group drawn on its neighbour's bottom plate
+     - LVS of the array
+   * - comparator_sense_swapped
+     - Hold latch set and reset taken from the wrong StrongARM outputs, so
+       the comparator decides with the opposite sense
+     - sfdr, through the model bench, which measures the sense
+
+With the comparator's sense reversed the model's calibration drives every
+trim away from balance (codes 15 and 0 on bits 8 and 9), and at tt with
+mismatch seed 1 the SFDR fell from 80.1 dB to 55.3 dB. A follower body tied
+to VSS instead of its source was tried first as this fault, but it only
+moved the SFDR from 79.4 dB to 73.2 dB at tt, which every row still meets,
+so it was not kept as a fault.
+
+9.4  Model against transistors
+------------------------------
+
+``make model`` ran the model bench and the circuit bench at the five
+corners (``build/signoff/model``, 11.8 minutes of wall time and 60 CPU
+minutes on 8 cores, circuit runs of 591 to 696 CPU seconds) and compared
+them with ``tools/compare_model.py``. Both come from the schematic blocks
+with the extracted array, the circuit bench without noise and the model
+with the nominal array and no noise. The comparison is given in the
+following table, in LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Midcode step, model
+     - Midcode step, circuit
+     - DNL 256 after, model
+     - DNL 256 after, circuit
+     - DNL 512 before, model
+     - DNL 512 before, circuit
+   * - tt
+     - -0.002
+     - 0.127
+     - 0.084
+     - 0.097
+     - -0.142
+     - -0.157
+   * - ss_cold
+     - 0.021
+     - 0.200
+     - 0.070
+     - 0.129
+     - -0.117
+     - -0.173
+   * - ss_hot
+     - 0.022
+     - 0.091
+     - 0.070
+     - 0.022
+     - -0.116
+     - -0.134
+   * - ff_cold
+     - -0.032
+     - 0.085
+     - 0.102
+     - -0.079
+     - -0.174
+     - -0.182
+   * - ff_hot
+     - -0.032
+     - 0.115
+     - 0.102
+     - -0.051
+     - -0.174
+     - -0.196
+
+Before calibration the two agree within 0.02 LSB at tt and within 0.11 LSB
+at every corner, so the extracted capacitances carry the static error. After
+calibration the largest difference is 0.18 LSB. The midcode step differs by
+0.129 LSB at tt, against the 0.25 LSB of the agreement goal. The circuit
+chose trim code 8 on the N half of bit 9 where the model chose 7, one
+eighth of an LSB, so its calibration sees about 0.1 LSB more at midcode than
+its conversion does. The model carries no charge injection, PH1 residue or
+settling, which the plan budgets at 0.05 LSB between calibration and
+conversion, and the comparison puts that term nearer 0.1 to 0.2 LSB.
+
+13  Long model records
+======================
+
+``make cal-long`` ran the model bench at the five corners
+(``build/signoff/cal_long``) and then ``tools/cal_long.py``, which runs the
+model from each corner's parameters with mismatch and noise seeds 1 to 8:
+calibration, a full ramp of 1024 codes without output noise, and a
+16384-point full-scale tone on bin 1965 (1.199 MHz). It took 3.7 minutes of
+wall time and 23 CPU minutes on 8 cores. The worst of the eight seeds at
+each corner is given in the following table (schematic blocks with the
+extracted array, through the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+     - SFDR (dB)
+     - SNDR (dB)
+     - Worst seed (SFDR)
+   * - tt
+     - 0.251
+     - 0.186
+     - 76.6
+     - 59.50
+     - 6
+   * - ss_cold
+     - 0.224
+     - 0.235
+     - 72.7
+     - 59.35
+     - 6
+   * - ss_hot
+     - 0.224
+     - 0.383
+     - 68.0
+     - 58.49
+     - 6
+   * - ff_cold
+     - 0.207
+     - 0.161
+     - 78.1
+     - 60.20
+     - 8
+   * - ff_hot
+     - 0.266
+     - 0.201
+     - 78.0
+     - 59.71
+     - 8
+
+The largest DNL of every ramp sits at an MSB transition, where the trim
+resolution, the majority-voted decisions against 85 to 109 uV of decision
+noise and the unit mismatch add up. Every seed at every corner stays inside
+the 0.5 LSB of the DNL rows, with at least 0.23 LSB to spare. The SFDR is
+lowest at ss_hot (68.0 dB, 6 dB above its row), where the buffer's bow
+gives an INL of up to 0.38 LSB. The SNDR misses its stretch target of 58 dB
+at no seed, with 0.49 dB to spare at ss_hot.

@@ -41,7 +41,9 @@ severity, fix and the test or run that covers it.
      - Serious
      - Each bit is searched twice with the patterns of the halves exchanged,
        so offsets cancel in the mean of the two codes.
-     - circuit_stressed bench and its trim codes
+     - circuit_stressed bench and its trim codes, the logic bench's
+       planted-error cases, and the model bench, whose calibration uses the
+       comparator offset and sense of each corner
    * - R3
      - Decision noise of about 125 uV rms (0.26 LSB) against last trim steps
        of 122 uV and 61 uV. ngspice transients are noiseless, so the DNL rows
@@ -49,8 +51,9 @@ severity, fix and the test or run that covers it.
      - Serious
      - Majority of three on the last two decisions, preamp bandwidth near
        30 MHz, decision noise estimated from .noise and printed.
-     - noise bench (decision_noise_uv, 89 uV at tt), model run (not built
-       yet)
+     - noise bench (decision_noise_uv, 89 uV at tt), the logic bench's
+       noisy case, and ``make cal-long`` (the model with each corner's
+       decision noise over eight seeds, design notes section 13)
    * - R4
      - At ss_cold (1.7 V, -20 C) a transmission gate passing 0.9 V has both
        devices off, so the flip switches do not conduct.

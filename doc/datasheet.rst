@@ -1,0 +1,188 @@
+=====================================
+thadrz datasheet
+=====================================
+
+1  Design
+=========
+
+thadrz is a 10-bit, 10 MS/s return-to-zero switched-capacitor DAC for the
+transmit baseband of a body-area-network radio, on SKY130 at 1.8 V. Each
+half of a differential binary-weighted array of cap_mim_m3_1 units samples
+VREFP or VREFN on its bottom plates while a fully differential
+folded-cascode OTA sits in unity feedback on the top plates, so the OTA
+offset is stored there. In the flip phase every bottom plate of a half is
+connected to that half's OTA output, which then holds the code-weighted mean
+of the references. An extra hold phase, CLKd2, connects the settled OTA
+output to an nfet_01v8_lvt source-follower buffer for the last part of the
+flip phase. For the rest of the period the buffer input sits at VCM, so the
+output returns to common mode and no track-and-hold is needed.
+
+At power-up a SystemVerilog state machine trims the three MSB capacitors of
+both halves against the lower array plus the termination unit, using an
+auto-zeroed comparator on the OTA outputs. The comparator is powered down
+once calibration is done.
+
+The blocks are listed in the following table. Each is one SPICE subcircuit
+under ``circuit/``, and the logic is ``rtl/thadrz_ctrl.sv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Content
+   * - capdac
+     - Two halves of 2 um by 2 um MIM units, 510, 254 and 126 units for bits
+       9 to 7 and 64 to 1 for bits 6 to 0, one termination unit, a 4-bit
+       trim of 1/4, 1/2, 1 and 2 units on each MSB. Drawn common-centroid
+       with a dummy ring and shielded top plates (``layout/capdac.py``)
+   * - switches
+     - Bottom-plate switches of every group and trim, top-plate reset and
+       PH1S short, bootstrapped NMOS flip switches, kit-cell drivers
+   * - ota
+     - Folded cascode with NMOS input pair, resistive common-mode sense and
+       a differential-pair CMFB amplifier, output common mode near 1.05 V
+   * - buffer
+     - Followers in their own deep-n-well p-well with source tied to body,
+       NMOS sinks, CLKd2 and return-to-zero transmission gates, 2 pF loads
+   * - comparator
+     - Two resistively loaded preamplifiers with output offset storage, a
+       StrongARM latch and a hold latch, powered down after calibration
+   * - clockgen
+     - Kit standard cells for PH1, PH1S, PH1E, PH2, CLKd2 and STROBE
+   * - bias
+     - Mirrors from IBIAS, cascode bias, VCM divider between the references
+   * - ctrl
+     - Data register and calibration state machine, clocked on falling CLK
+
+2  Ports
+========
+
+The top-level subcircuit ``thadrz`` in ``circuit/thadrz.spice`` has the
+ports in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 22 50
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+     - Analog and digital supply
+   * - VREFP, VREFN
+     - input
+     - 1.30 V, 0.80 V
+     - Reference pair, decoupled with 100 nF at the pins
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - Bias current into an NMOS diode
+   * - CLK
+     - input
+     - 10 MHz, 50 %
+     - Clock. Low is the sample phase
+   * - RST_N
+     - input
+     - CMOS
+     - Low holds the trims at mid-code while conversion goes on. Rising
+       starts calibration
+   * - D9 to D0
+     - input
+     - CMOS, offset binary
+     - Code, changed on rising CLK and captured on falling CLK
+   * - OUTP, OUTN
+     - output
+     - about 0.29 to 0.78 V
+     - Return-to-zero outputs into 2 pF each, valid at the falling CLKd2 edge
+   * - CAL_DONE
+     - output
+     - CMOS
+     - High once calibration has finished
+
+3  Operation and timing
+=======================
+
+One 100 ns period starts at the falling CLK edge. The logic changes the
+code and the trims at that edge, so they have settled long before the
+bottom plates are released at the end of PH1. The phases are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Event
+     - Time
+     - Note
+   * - PH1, sample
+     - 0 to 48 ns, CLK low
+     - Bottom plates on VREFP or VREFN, OTA in unity feedback
+   * - PH1S
+     - first 8 ns of PH1
+     - Top plates of the two halves shorted
+   * - PH1E falls
+     - at least 0.5 ns before PH1
+     - Top plates float first
+   * - PH2, flip
+     - 50 to 98 ns, CLK high
+     - Bottom plates on the OTA outputs
+   * - CLKd2 rises
+     - 16 ns after PH2 at tt, 12 to 25 ns over corners
+     - Buffer connected to the settled OTA
+   * - CLKd2 falls, STROBE
+     - at least 1 ns before PH2 falls
+     - Output valid, comparator decides
+
+The differential output of code D is about
+(D - 511.5) x 0.955 mV at tt, because the buffer's gain is near 0.98. The
+output of a conversion is valid at the falling CLKd2 edge of the period
+that follows the falling CLK edge which captured D.
+
+4  Calibration
+==============
+
+After RST_N rises the logic waits 20 cycles, so the OTA common mode has
+settled, and then trims bit 7, bit 8 and bit 9 in that order. For bit k the
+P half puts bit k on VREFP and the lower bits and the termination on VREFN,
+and the N half does the opposite. Of each higher bit, one switch group is on
+VREFP and the other on VREFN, so the OTA input common mode does not move.
+After the flip the differential OTA output is the DNL of transition k times
+0.488 mV per LSB.
+
+Each trim code is found by successive approximation, the last two decisions
+by a majority of three. Each bit is searched twice, the second time with the
+patterns of the two halves exchanged, so the comparator and OTA offsets
+change sign against the signal. The mean of the two codes is applied, and on
+a half code the P half takes the higher code, which gives a resolution of
+1/8 LSB. Code 1000 is the nominal weight and the range is -2 to +1.75 units
+in steps of 1/4 unit. CAL_DONE rises 91.5 cycles after the RST_N edge. The
+trim codes are held until the next reset, and the comparator is then
+disabled.
+
+5  Electrical characteristics
+=============================
+
+The characteristics are listed in the following table at the typical corner
+(tt, 1.8 V, 27 C) and at the worst of the five sign-off corners, which cover
+1.7 to 1.9 V, -20 to 85 C and the kit's slow and fast devices with high and
+low resistors and capacitors. Every figure comes from the CI sign-off run
+(``signoff run signoff/thadrz.toml``) of commit CI_COMMIT. "Extracted"
+means every analog block as a transistor-level schematic with the
+capacitor array as its extracted layout, "model" the real-number model with
+parameters simulated from those blocks at the same corner, and "routed" the
+logic after the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 20 12 10
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Unit
+     - Source

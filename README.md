@@ -90,8 +90,9 @@ The first command installs the Python packages, builds the logic and the
 array's GDS, and runs the whole circuit at typical (reset, calibration,
 then the codes around the three MSB transitions). The second runs the
 tests and the sign-off, and is the command that CI runs. Both need
-ngspice 45, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT` and the `signoff` command, as on the project's machines.
+ngspice 45, Verilator, Icarus Verilog 13, Magic, Netgen, KLayout,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`
+and the `signoff` command, as on the project's machines.
 
 ```
 python3 -m pip install -r requirements.txt && make typ
@@ -110,6 +111,10 @@ table. Each writes its runs under `build/signoff/`.
 | `make layout` | The array's GDS, its DRC, LVS, extraction and bench, then the whole circuit at tt on it |
 | `make converge` | The tt circuit run and its rerun at a quarter of the step limit, with the change of every level |
 | `make crossings` | The block benches at the crossings of the supply, temperature and process ranges |
+| `make model` | The model bench and the whole circuit at the five corners, and their comparison |
+| `make cal-long` | Full ramps and 16384-point spectra from the model at the five corners and eight seeds |
+| `make flow` | The calibration logic through the stock OpenROAD flow on sky130hd, with its slack and violations |
+| `make datasheet` | The datasheet's curves in `doc/` from the last `signoff run` of `signoff/thadrz.toml` |
 
 `signoff` is a tool that the project needs and does not contain. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
@@ -121,16 +126,18 @@ that everything that failed is on the pending list.
 |---|---|
 | `circuit/` | One SPICE subcircuit file per block and the top level `thadrz.spice` |
 | `rtl/` | Calibration logic and its two d_cosim wrappers |
+| `model/` | Real-number SystemVerilog model, its run, the logic bench and the reset test |
+| `flow/` | OpenROAD flow settings, constraints and timing script of the logic |
 | `benches/` | ngspice decks and their post-processing scripts |
-| `measure/` | DNL, INL and log readers used by the benches |
+| `measure/` | DNL, INL, spectrum and log readers used by the benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | gdstk script of the capacitor array and its picture |
 | `signoff/` | Sign-off configurations of the DAC and the drawn array, the locked limits and the pending list |
 | `crossings/` | Configuration of the block benches at the crossings of the specification's ranges |
-| `tools/` | Design tables and the step-limit rerun of the circuit bench |
-| `doc/` | Design review table, design notes and the layout picture |
+| `tools/` | Design tables, the step-limit rerun, the model comparison, the long model records and the datasheet curves |
+| `doc/` | Datasheet and its curves, design review table, design notes |
 
 ## Packages
 
-The Python code uses numpy, scipy, pytest and gdstk from PyPI. No package
-was substituted.
+The Python code uses numpy, scipy, pytest, gdstk and matplotlib (the
+datasheet's curves only) from PyPI. No package was substituted.
