@@ -13,7 +13,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CROSSES := ss_cold_rc_typical,ff_hot_low_supply,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 JOBS    ?= $(shell nproc)
 
-.PHONY: all ctrl model-sim benches array flow model cal-long datasheet tables typ corners mc crossings layout converge test check clean
+.PHONY: all ctrl model-sim benches array flow model cal-long startup-cal datasheet tables typ corners mc crossings layout converge test check clean
 
 all: ctrl benches array model-sim
 
@@ -110,6 +110,11 @@ model: all
 cal-long: all
 	$(SIGNOFF) sim signoff/thadrz.toml model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/signoff/cal_long
 	$(PYTHON) tools/cal_long.py build/signoff/cal_long -j $(JOBS) | tee build/signoff/cal_long/records.txt
+
+# Calibration with RST_N released at the end of a supply ramp, against the
+# typical run's trims
+startup-cal: typ
+	$(PYTHON) tools/startup_cal.py build/signoff/typ/spec/circuit/tt
 
 layout: all
 	$(SIGNOFF) run signoff/capdac.toml

@@ -169,12 +169,13 @@ disabled.
 The characteristics are listed in the following table at the typical corner
 (tt, 1.8 V, 27 C) and at the worst of the five sign-off corners, which cover
 1.7 to 1.9 V, -20 to 85 C and the kit's slow and fast devices with high and
-low resistors and capacitors. Every figure comes from the CI sign-off run
-(``signoff run signoff/thadrz.toml``) of commit CI_COMMIT. "Extracted"
+low resistors and capacitors. Each figure comes from the CI sign-off run
+(``signoff run signoff/thadrz.toml``) of commit 19cfb10. "Extracted"
 means every analog block as a transistor-level schematic with the
 capacitor array as its extracted layout, "model" the real-number model with
 parameters simulated from those blocks at the same corner, and "routed" the
-logic after the stock OpenROAD flow.
+logic after the stock OpenROAD flow. One figure, named in its row, comes
+from the ``make model`` run instead.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +187,223 @@ logic after the stock OpenROAD flow.
      - Worst (corner)
      - Unit
      - Source
+   * - Output levels after calibration against the endpoint line
+     - at most 1
+     - 0.145
+     - 0.168 (ss_cold)
+     - LSB
+     - extracted
+   * - Differential full scale
+     - 0.9 to 1.1
+     - 0.978
+     - 0.977 (ss_hot)
+     - V
+     - extracted
+   * - DNL at the three MSB transitions after calibration
+     - at most 0.5
+     - 0.127
+     - 0.200 (ss_cold)
+     - LSB
+     - extracted
+   * - The same, eight mismatch seeds at tt
+     - at most 0.5
+     - 0.072 to 0.164
+     - 0.164 (seed 7)
+     - LSB
+     - extracted
+   * - The same, array stressed about 1 LSB off at each transition
+     - at most 0.5
+     - 0.046
+     - 0.046 (tt)
+     - LSB
+     - extracted
+   * - DNL at the three MSB transitions before calibration
+     - printed
+     - 0.157
+     - 0.196
+     - LSB
+     - extracted
+   * - Calibration time from reset release
+     - at most 100
+     - 91.5
+     - 91.5 (ss_cold)
+     - cycles
+     - extracted
+   * - Buffer error at the falling CLKd2 edge, full-scale step
+     - at most 0.5, slow corners
+     - not run
+     - 0.219 (ss_hot)
+     - LSB
+     - extracted
+   * - Buffer integral nonlinearity
+     - at most 0.3
+     - 0.070
+     - 0.100 (ss_cold)
+     - LSB
+     - extracted
+   * - Buffer sink headroom at the lowest output
+     - at least 100, ss_cold
+     - not run
+     - 158 (ss_cold)
+     - mV
+     - extracted
+   * - OTA phase margin, flip phase with the buffer load
+     - at least 60
+     - 85.9
+     - 85.9 (ss_hot)
+     - deg
+     - extracted
+   * - OTA phase margin, sample phase
+     - at least 60
+     - 90.7
+     - 89.9 (ff_hot)
+     - deg
+     - extracted
+   * - Common-mode loop phase margin
+     - at least 60
+     - 76.5
+     - 75.2 (ff_cold)
+     - deg
+     - extracted
+   * - Output common-mode error 2 us after the supply ramp
+     - at most 10
+     - 0.80
+     - 3.56 (ff_hot)
+     - mV
+     - extracted
+   * - Power at 10 MS/s after calibration
+     - at most 2, tt
+     - 1.23
+     - 1.32 (ff_hot, ``make model``)
+     - mW
+     - extracted
+   * - Integrated output noise, estimate from .noise plus kT/C
+     - below 0.3 (stretch)
+     - 0.238
+     - 0.276 (ss_hot)
+     - LSB rms
+     - extracted
+   * - SFDR, full-scale tone at 1.199 MHz
+     - at least 62
+     - 80.1
+     - 70.6 (ss_hot)
+     - dB
+     - model
+   * - SNDR, the same tone
+     - at least 58 (stretch)
+     - 59.6
+     - 58.9 (ss_hot)
+     - dB
+     - model
+   * - Midcode step after calibration, model and transistors
+     - agree within 0.25 at tt
+     - -0.002 and 0.127
+     - difference 0.129 (tt)
+     - LSB
+     - model, extracted
+   * - Logic bench failures and unknown outputs after reset
+     - 0
+     - 0 and 0
+     - 0 and 0
+     - count
+     - model
+   * - Logic route violations
+     - 0
+     - 0
+     - 0
+     - count
+     - routed
+   * - Logic setup and hold slack, 5 % derate
+     - at least 0
+     - 4.98 and 0.25
+     - 4.98 (slow), 0.25 (fast)
+     - ns
+     - routed
+
+The power at ff_hot was printed by the ``make model`` run of the five
+corners, since the row is held at tt only. Noise figures are estimates,
+because ngspice has no periodic noise analysis and its devices are silent in
+a transient.
+
+The trim step of the drawn array misses its limit of a quarter unit. Its
+largest step is 0.283 units (0.279 at tt) from the extracted layout, after
+three recorded attempts, and it stays on the pending list. It widens the
+calibration resolution of the worst step from 1/8 to about 0.14 LSB, which
+the DNL figures above include.
+
+6  Typical curves
+=================
+
+The curves below are drawn by ``tools/datasheet_plots.py`` (``make
+datasheet``) from the same sign-off run. The INL and DNL after calibration
+and the output spectrum come from the model at tt with mismatch and noise
+seed 1. The settling curve comes from the settle bench's own deck at ss_hot,
+rerun with its waveforms written out, on transistors with the extracted
+array.
+
+.. figure:: inl_dnl.png
+
+   DNL and INL after calibration over the 1024 codes, model, tt.
+
+.. figure:: spectrum.png
+
+   Output spectrum of a full-scale 1.199 MHz tone, 4096 points, model, tt.
+
+.. figure:: settling.png
+
+   Differential output for full-scale steps of either sign, transistors
+   with the extracted array, ss_hot. CLKd2 is drawn scaled.
+
+.. figure:: capdac_layout.png
+
+   The capacitor array, MIM and routing layers below met5.
+
+7  Real-number model
+====================
+
+The model (``model/thadrz_model.sv``) runs the real logic around the
+charge equations of the two top plates. At each corner its parameters are
+simulated from the blocks by the model bench: the capacitance of every
+bottom plate to each top plate from the extracted array, the OTA's gain over
+its output range, its offset and output common mode, the buffer's DC
+transfer curve, the comparator's residual offset and sense, and the output
+and decision noise from ``.noise`` plus kT/C. Unit mismatch is drawn from
+fixed seeds with the kit's MIM mismatch. Noise in the model is an estimate
+from ``.noise``, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The model leaves out charge injection,
+the sample-phase residue and incomplete settling.
+
+8  Calibration logic implementation
+===================================
+
+The logic (``rtl/thadrz_ctrl.sv``) is simulated in ngspice through d_cosim
+with Verilator behind kit buffer cells, and runs in Icarus around the model.
+Through the stock OpenROAD flow on sky130hd it gives the figures in the
+following table, timed at ss 1.60 V -40 C and ff 1.95 V -40 C with a 5 %
+derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Unit
+   * - Route violations after detailed routing
+     - 0
+     - count
+   * - Worst setup slack, slow corner
+     - 4.98
+     - ns
+   * - Worst hold slack, fast corner
+     - 0.25
+     - ns
+   * - Cells, with port buffers
+     - 387
+     -
+   * - Area
+     - 4078
+     - um2
+   * - Power at tt, vectorless estimate
+     - 0.057
+     - mW

@@ -563,6 +563,20 @@ others, so the figure depends on the machine's load as much as on the
 deck. The budget is missed and stays in the pending list with the circuit
 run's.
 
+The whole of CI was run again on commit 19cfb10, which adds the model,
+logic and flow benches and the planted fault comparator_sense_swapped, the
+same way on 8 cores with nothing else of this work running. It passed in 46.1 minutes of wall time (2769 s) and
+took 247.1 minutes of user and 1.8 minutes of system CPU time. Its 13
+circuit runs took 700 to 828 CPU seconds each, more than in the earlier
+runs, because the model, flow and block benches now share the cores with
+them. The model bench runs ten times (five corners and the planted fault at
+five corners) at 74 to 89 CPU seconds each, and the flow once at about 165
+CPU seconds. The budget of 150 CPU minutes is missed by two thirds, and
+stays in the pending list. At 248.9 CPU minutes, a 2-core machine would
+need about 125 minutes of wall time if the CPU time stayed the same, which
+is over the 120 minutes of CI, although runs that share two cores rather
+than eight cost less CPU each. A 2-core machine was not tried.
+
 6  Accuracy of the transient levels
 ===================================
 
@@ -1090,7 +1104,10 @@ listed in the following table.
 
 With the comparator's sense reversed the model's calibration drives every
 trim away from balance (codes 15 and 0 on bits 8 and 9), and at tt with
-mismatch seed 1 the SFDR fell from 80.1 dB to 55.3 dB. A follower body tied
+mismatch seed 1 the SFDR fell from 80.1 dB to 55.3 dB. In the CI run of
+commit 19cfb10 the fault gave 54.9 to 55.3 dB at the five corners,
+cmfb_inputs_swapped 424 to 510 mV of common-mode error and trims_frozen
+0.88 LSB of stressed DNL. A follower body tied
 to VSS instead of its source was tried first as this fault, but it only
 moved the SFDR from 79.4 dB to 73.2 dB at tt, which every row still meets,
 so it was not kept as a fault.

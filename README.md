@@ -30,17 +30,20 @@ against the lower array with an auto-zeroed comparator.
 The table lists every row of the specification with its figure at the
 typical corner (tt, 1.8 V, 27 C) and at its worst corner. All figures
 come from the CI sign-off run (`signoff run` on each configuration) of
-commit 0a011f5, whose circuits, logic and benches later commits change in
-comments only, on transistor-level schematics with the capacitor array
-drawn and extracted. Levels from the circuit bench at tt move by
-at most 0.029 LSB when the run is repeated at a quarter of its step limit
-with the same trims (design notes, section 6), which bounds the numerical
-error of the DNL and function figures. Rows whose bench is not built yet show no figure, and
-`signoff/pending` lists them with every row that is missed.
+commit 19cfb10, whose circuits, logic, model and benches later commits do
+not change, on transistor-level schematics with the capacitor array
+drawn and extracted, through the real-number model where the row says so,
+and on the routed logic for the flow's rows. Levels from the circuit bench
+at tt move by at most 0.029 LSB when the run is repeated at a quarter of
+its step limit with the same trims (design notes, section 6), which bounds
+the numerical error of the DNL and function figures. `signoff/pending`
+lists every row that is missed.
 
 The rows are listed in the following table. "Schematic" means every block
 as a transistor-level schematic with estimated wire loads, and the
-capacitor array as its extracted layout.
+capacitor array as its extracted layout. "Model" means the real-number
+model with parameters simulated from those blocks at the same corner. The
+datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | tt | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
@@ -58,16 +61,16 @@ capacitor array as its extracted layout.
 | cmfb_startup | at most 10 mV | 0.80 mV | 3.56 mV (ff_hot) | startup | schematic |
 | power | at most 2 mW | 1.23 mW | 1.23 mW (tt) | circuit | schematic |
 | output_noise (stretch) | below 0.3 LSB | 0.24 LSB | 0.28 LSB (ss_hot), estimate from .noise plus kT/C | noise | schematic |
-| sfdr | at least 62 dB | not built | not built | model | model |
-| sndr (stretch) | at least 58 dB | not built | not built | model | model |
-| midcode_step_model | printed | not built | not built | model | model |
+| sfdr | at least 62 dB | 80.1 dB | 70.6 dB (ss_hot) | model | model |
+| sndr (stretch) | at least 58 dB | 59.6 dB | 58.9 dB (ss_hot) | model | model |
+| midcode_step_model | printed | -0.002 LSB | -0.002 LSB (tt) | model | model |
 | midcode_step_circuit | printed | 0.127 LSB | 0.127 LSB (tt) | circuit | schematic |
-| model_agreement_lsb (goal) | at most 0.25 LSB | not built | not built | model and circuit | model |
-| logic_bench | 0 failures | not built | not built | logic | model |
-| logic_reset | 0 unknowns | not built | not built | logic | model |
-| route_violations | 0 | not built | not built | flow | layout of the logic |
-| setup_slack | at least 0 ns | not built | not built | flow | layout of the logic |
-| hold_slack | at least 0 ns | not built | not built | flow | layout of the logic |
+| model_agreement_lsb (goal) | at most 0.25 LSB | 0.129 LSB | 0.129 LSB (tt) | model and circuit | model and schematic |
+| logic_bench | 0 failures | 0 | 0 | logic | model |
+| logic_reset | 0 unknowns | 0 | 0 | logic | logic in Icarus |
+| route_violations | 0 | 0 | 0 | flow | layout of the logic |
+| setup_slack | at least 0 ns | 4.98 ns | 4.98 ns (slow) | flow | layout of the logic |
+| hold_slack | at least 0 ns | 0.25 ns | 0.25 ns (fast) | flow | layout of the logic |
 | buffer_inl (project) | at most 0.3 LSB | 0.070 LSB | 0.100 LSB (ss_cold) | buffer | schematic |
 | buffer_sink_headroom (project) | at least 100 mV, ss_cold | not run | 158 mV (ss_cold) | buffer | schematic |
 | dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.046 LSB | 0.046 LSB (tt) | circuit_stressed | schematic |
@@ -113,6 +116,7 @@ table. Each writes its runs under `build/signoff/`.
 | `make crossings` | The block benches at the crossings of the supply, temperature and process ranges |
 | `make model` | The model bench and the whole circuit at the five corners, and their comparison |
 | `make cal-long` | Full ramps and 16384-point spectra from the model at the five corners and eight seeds |
+| `make startup-cal` | The tt circuit run again with both supplies ramped from zero up to the RST_N edge, and its trim codes against the steady run |
 | `make flow` | The calibration logic through the stock OpenROAD flow on sky130hd, with its slack and violations |
 | `make datasheet` | The datasheet's curves in `doc/` from the last `signoff run` of `signoff/thadrz.toml` |
 
