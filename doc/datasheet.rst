@@ -161,7 +161,9 @@ a half code the P half takes the higher code, which gives a resolution of
 1/8 LSB. Code 1000 is the nominal weight and the range is -2 to +1.75 units
 in steps of 1/4 unit. CAL_DONE rises 91.5 cycles after the RST_N edge. The
 trim codes are held until the next reset, and the comparator is then
-disabled.
+disabled. With both supplies ramped from zero up to the RST_N edge,
+calibration at tt picked the same codes in the same 91.5 cycles as with a
+steady supply.
 
 5  Electrical characteristics
 =============================

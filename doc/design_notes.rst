@@ -884,6 +884,9 @@ logic captures the decision on the next rising CLK edge. With a mismatch
 seed each unit of each group is drawn on its own with the kit's MIM
 mismatch of 0.47 % over the square root of the area (0.235 % for a 2 um by
 2 um unit), on top of the extracted capacitance of its group.
+The model takes the selects of the whole period from the falling CLK edge
+that starts it, so a reset in the middle of a period changes the level of
+that period at once, where the circuit would change it at the next edge.
 
 9.2  Parameters from block simulations
 --------------------------------------
@@ -1240,3 +1243,42 @@ the 0.5 LSB of the DNL rows, with at least 0.23 LSB to spare. The SFDR is
 lowest at ss_hot (68.0 dB, 6 dB above its row), where the buffer's bow
 gives an INL of up to 0.38 LSB. The SNDR misses its stretch target of 58 dB
 at no seed, with 0.49 dB to spare at ss_hot.
+
+14  Calibration from a supply ramp
+==================================
+
+``tools/startup_cal.py`` (``make startup-cal``) takes the deck of a tt
+circuit run, ramps both supplies from zero to 1.8 V over the 250 ns before
+the RST_N edge, drops the hold on VCM, since every node then starts from
+zero, and runs it again. It compares the trim codes, the calibration time
+and the DNL after calibration with those of the steady run. It was run once
+on the tt circuit run of the CI run of commit 19cfb10
+(``build/startup_cal``, 674 CPU seconds, schematic with the extracted
+array). Its first comparison stopped on the calibration time, which the
+deck prints in its own log and not in the circuit figures. The reader was
+mended and the comparison read again from the same two run folders,
+without a second simulation. The results are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Supply ramp
+     - Steady supply
+   * - Trim codes P half, bits 7, 8, 9
+     - 8, 8, 8
+     - 8, 8, 8
+   * - Trim codes N half, bits 7, 8, 9
+     - 7, 7, 8
+     - 7, 7, 8
+   * - Calibration time (cycles)
+     - 91.5
+     - 91.5
+   * - DNL after calibration (LSB)
+     - 0.128
+     - 0.127
+
+The 20 idle cycles after reset release are enough for the common mode to
+settle after a ramp that ends at the RST_N edge, so calibration picks the
+same codes. The case was not run at the other corners.

@@ -133,8 +133,8 @@ severity, fix and the test or run that covers it.
      - Moderate
      - The logic waits 20 cycles after reset before the first search, which
        ends calibration near cycle 92.
-     - rtl/thadrz_ctrl.sv (WAIT_CYCLES), calibration_cycles; the start-up
-       case with calibration is not built yet and is listed
+     - rtl/thadrz_ctrl.sv (WAIT_CYCLES), calibration_cycles, and
+       ``make startup-cal`` (design notes, section 14), outside CI
    * - R11
      - The kit's level-3 junction cards on the buffer's wells carried a
        spurious transient current (15.3 uA for pw2nd_05v5 at a steady

@@ -36,8 +36,9 @@ def ramped(deck):
     return HOLD.sub("", deck)
 
 
-def figures(path):
-    values, _ = ngspice_log.read(path)
+def figures(folder):
+    """Trim codes and DNL from the circuit figures, calibration time from the deck's log."""
+    values = ngspice_log.read(folder / "run.log")[0] | ngspice_log.read(folder / "post.log")[0]
     return dict(zip(TRIMS + ["cal_cycles", "dnl_cal_lsb"], ngspice_log.need(values, *TRIMS, "cal_cycles", "dnl_cal_lsb")))
 
 
@@ -46,7 +47,7 @@ def main():
     parser.add_argument("run", type=Path, help="folder of a circuit run at tt under build/signoff")
     parser.add_argument("--out", type=Path, default=Path("build/startup_cal"))
     arguments = parser.parse_args()
-    for name in ("run.sp", "cells.spice", "post.log"):
+    for name in ("run.sp", "run.log", "cells.spice", "post.log"):
         if not (arguments.run / name).exists():
             raise SystemExit(f"startup_cal: {arguments.run / name} is missing")
 
@@ -69,7 +70,7 @@ def main():
     if result.returncode != 0:
         raise SystemExit(f"startup_cal: the circuit figures failed, see {arguments.out / 'post.log'}")
 
-    ramp, steady = figures(arguments.out / "post.log"), figures(arguments.run / "post.log")
+    ramp, steady = figures(arguments.out), figures(arguments.run)
     print(f"{'figure':14} {'ramp':>8} {'steady':>8}")
     for name in ramp:
         print(f"{name:14} {ramp[name]:8.3f} {steady[name]:8.3f}")
