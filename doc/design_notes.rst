@@ -577,6 +577,14 @@ need about 125 minutes of wall time if the CPU time stayed the same, which
 is over the 120 minutes of CI, although runs that share two cores rather
 than eight cost less CPU each. A 2-core machine was not tried.
 
+The whole of CI was run once more the same way on commit 3d1ad39, which
+changes only documents, the start-up tool and make targets outside CI. It
+passed in 38.6 minutes of wall time (2319 s) and took 212.7 minutes of user
+and 1.6 minutes of system CPU time, with circuit runs of 567 to 773 CPU
+seconds. The two runs of nearly the same deck differ by 35 CPU minutes,
+which is the spread that the machine's load gives. Both are over the
+budget.
+
 6  Accuracy of the transient levels
 ===================================
 
