@@ -75,4 +75,20 @@ XO4   ph2_int    PH2    PH2B    VDD VSS clockgen_driver
 XO5   clkd2_int  CLKD2  CLKD2B  VDD VSS clockgen_driver
 XO6   strobe_int STROBE STROBEB VDD VSS clockgen_driver
 
+* wire loads, estimated
+* 0.1 fF/um of met2 from the kit's extraction rules (17.5 aF/um2 and
+* 38 aF/um an edge at 0.5 um), plus neighbours
+CW1   PH1     VSS 30f  $ 300 um, both halves' switch rows
+CW1B  PH1B    VSS 30f
+CW2   PH2     VSS 30f
+CW2B  PH2B    VSS 30f
+CW3   PH1E    VSS 5f   $ 50 um to the top-plate switches
+CW3B  PH1EB   VSS 5f
+CW4   PH1S    VSS 5f   $ 50 um to the top-plate short
+CW4B  PH1SB   VSS 5f
+CW5   CLKD2   VSS 5f   $ 50 um to the buffer
+CW5B  CLKD2B  VSS 5f
+CW6   STROBE  VSS 5f   $ 50 um to the comparator
+CW6B  STROBEB VSS 5f
+
 .ends clockgen

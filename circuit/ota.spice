@@ -36,6 +36,16 @@ XM11 OUTM  VCASN SINKM VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5  nf=2  ad=1.45  as
 XM12 SINKP VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=10 L=1    nf=5  ad=1.74  as=1.74  pd=13.74 ps=13.74  $ 5 reference units, 47 uA
 XM13 SINKM VBN   VSS   VSS sky130_fd_pr__nfet_01v8 W=10 L=1    nf=5  ad=1.74  as=1.74  pd=13.74 ps=13.74  $ 5 reference units, 47 uA
 
+*------------------------------------------------------------------------------
+* Wire loads, estimated
+*------------------------------------------------------------------------------
+* 0.1 fF/um: met3 of 1 um over field, area and fringe from the kit's
+* extraction rules (12.4 aF/um2, 41 aF/um an edge), plus neighbours
+CWOP OUTP VSS 20f  $ 200 um, across the half's switch row to buffer and comparator
+CWOM OUTM VSS 20f  $ as CWOP
+CWIP INP  VSS 4f   $ 40 um from the array edge, beyond its extracted wiring
+CWIM INM  VSS 4f   $ as CWIP
+
 .ends ota_core
 
 .subckt cmfb VDD VSS OUTP OUTM VCM VBN VCASP CMFB

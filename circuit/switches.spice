@@ -83,6 +83,7 @@ XMEN flip   EN       OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wtgn}  L=0.15 nf=1
 
 * flip gate line
 XBOOT OUT flip_gate PH2 PH2B VDD VSS switches_boost
+CW_FG flip_gate VSS 15f  $ wire load estimate, 150 um of met2 along the half at 0.1 fF/um
 
 * unity feedback switch
 * The p side carries the switch at 1.05 V, and the n side conducts only at

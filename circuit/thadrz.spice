@@ -35,6 +35,67 @@ xarray TOPP TOPN BP_T BP_0 BP_1 BP_2 BP_3 BP_4 BP_5 BP_6 BP_7 BP_8A BP_8B
 + BP_R9_0 BP_R9_1 BP_R9_2 BP_R9_3 BN_T BN_0 BN_1 BN_2 BN_3 BN_4 BN_5 BN_6 BN_7
 + BN_8A BN_8B BN_9A BN_9B BN_R7_0 BN_R7_1 BN_R7_2 BN_R7_3 BN_R8_0 BN_R8_1
 + BN_R8_2 BN_R8_3 BN_R9_0 BN_R9_1 BN_R9_2 BN_R9_3 VSS capdac
+
+* Wire loads, estimated
+* 0.1 fF/um of met2 or met3 over field, from the kit's extraction rules
+* (area and both fringes at 0.5 to 1 um width) plus neighbours. Selects
+* run 150 um on average from the logic beside the array to their drivers.
+* The references run along both switch rows and out to their pins.
+CW_SP_T   SP_T   VSS 15f
+CW_SP_0   SP_0   VSS 15f
+CW_SP_1   SP_1   VSS 15f
+CW_SP_2   SP_2   VSS 15f
+CW_SP_3   SP_3   VSS 15f
+CW_SP_4   SP_4   VSS 15f
+CW_SP_5   SP_5   VSS 15f
+CW_SP_6   SP_6   VSS 15f
+CW_SP_7   SP_7   VSS 15f
+CW_SP_8A  SP_8A  VSS 15f
+CW_SP_8B  SP_8B  VSS 15f
+CW_SP_9A  SP_9A  VSS 15f
+CW_SP_9B  SP_9B  VSS 15f
+CW_SN_T   SN_T   VSS 15f
+CW_SN_0   SN_0   VSS 15f
+CW_SN_1   SN_1   VSS 15f
+CW_SN_2   SN_2   VSS 15f
+CW_SN_3   SN_3   VSS 15f
+CW_SN_4   SN_4   VSS 15f
+CW_SN_5   SN_5   VSS 15f
+CW_SN_6   SN_6   VSS 15f
+CW_SN_7   SN_7   VSS 15f
+CW_SN_8A  SN_8A  VSS 15f
+CW_SN_8B  SN_8B  VSS 15f
+CW_SN_9A  SN_9A  VSS 15f
+CW_SN_9B  SN_9B  VSS 15f
+CW_RP7_0 RP7_0 VSS 15f
+CW_RP7_1 RP7_1 VSS 15f
+CW_RP7_2 RP7_2 VSS 15f
+CW_RP7_3 RP7_3 VSS 15f
+CW_RP8_0 RP8_0 VSS 15f
+CW_RP8_1 RP8_1 VSS 15f
+CW_RP8_2 RP8_2 VSS 15f
+CW_RP8_3 RP8_3 VSS 15f
+CW_RP9_0 RP9_0 VSS 15f
+CW_RP9_1 RP9_1 VSS 15f
+CW_RP9_2 RP9_2 VSS 15f
+CW_RP9_3 RP9_3 VSS 15f
+CW_RN7_0 RN7_0 VSS 15f
+CW_RN7_1 RN7_1 VSS 15f
+CW_RN7_2 RN7_2 VSS 15f
+CW_RN7_3 RN7_3 VSS 15f
+CW_RN8_0 RN8_0 VSS 15f
+CW_RN8_1 RN8_1 VSS 15f
+CW_RN8_2 RN8_2 VSS 15f
+CW_RN8_3 RN8_3 VSS 15f
+CW_RN9_0 RN9_0 VSS 15f
+CW_RN9_1 RN9_1 VSS 15f
+CW_RN9_2 RN9_2 VSS 15f
+CW_RN9_3 RN9_3 VSS 15f
+CW_VREFP VREFP VSS 40f  $ 400 um of 4 um met3 at about 0.13 fF/um
+CW_VREFN VREFN VSS 40f
+CW_VCM   VCM   VSS 10f  $ 100 um to OTA, buffer and comparator
+CW_CMP   CMP   VSS 15f  $ 150 um to the logic
+CW_EN    CMP_EN VSS 15f
 .ends thadrz_core
 
 *------------------------------------------------------------------------------
