@@ -55,11 +55,6 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 ccal cal_done 0 10f
 
-* The operating point can settle on a false solution with VCM near
-* 0.84 V, which the divider's 200 ns time constant carries into the
-* first conversions, so VCM is held at its value while it is solved.
-.ic v(xdut.xcore.vcm)={(vrefp+vrefn)/2}
-
 * Saved vectors
 .save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)
 .save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)
@@ -70,8 +65,15 @@ ccal cal_done 0 10f
 * about half the CPU time of Gear at 1 ns, and its levels lay within
 * 0.07 LSB of Gear at 0.25 ns. ngspice lowers TRTOL to 1 for XSPICE
 * devices; xtrtol keeps the default.
-.option klu bypass=1 method=trap xtrtol=7 vntol=1e-5 abstol=1e-10
+* Gmin and source stepping are skipped. Newton iteration fails on the
+* whole core, and the true gmin stepping that follows can return a point
+* that is no solution (cell outputs near mid-supply, up to 1 A from VDD),
+* so the operating point comes from ngspice's transient start instead.
+.option klu bypass=1 method=trap xtrtol=7 vntol=1e-5 abstol=1e-10 gminsteps=0 srcsteps=0
 .tran 2n 11300n
+
+* Supply current at the operating point, about 1 mA on the true one
+.meas tran idd_op_ma find par('-i(vdd)*1000') at=0
 
 * Calibration time
 .meas tran t_release when v(rst_n)=vdd/2 rise=1

@@ -86,6 +86,13 @@ icm_break 0 jc dc 0 ac 0
 .control
 set noaskquit
 
+* Supply current at the operating point, about 1 mA on the true one. ngspice's
+* true gmin stepping can return a point that is no solution, with cell
+* outputs near mid-supply and up to 1 A from VDD.
+op
+let idd_op_ma = -i(vdd)*1000
+print idd_op_ma
+
 * Flip phase, differential
 alter vdiff_p acmag=1
 alter vdiff_n acmag=1
@@ -130,6 +137,9 @@ alter icm_break acmag=0
 
 * Sample phase, differential
 alter vclk dc=0
+op
+let idd_sample_op_ma = -i(vdd)*1000
+print idd_sample_op_ma
 alter vdiff_p acmag=1
 alter vdiff_n acmag=1
 ac dec 20 1k 10G

@@ -81,6 +81,11 @@ rprobe probe_other 0 1
 .control
 set noaskquit
 
+* Supply current at the operating point, about 1 mA on the true one
+op
+let idd_op_ma = -i(vdd)*1000
+print idd_op_ma
+
 * Array capacitance at 1 MHz, every unit and trim of one half included
 ac lin 1 1meg 1meg
 let c_half_pf = abs(i(vprobe))/(2*pi*1e6)*1e12

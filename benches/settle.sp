@@ -62,17 +62,14 @@ xdut vdd 0 refp refn ibias clk outp outn low cmp
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* VCM, the top plates and the OTA outputs start from .ic values, because
-* the operating point can otherwise land on a false solution (VCM near
-* 0.84 V, or the OTA outputs near 0.65 V) that the warm-up periods are too
-* short to leave. The values are released at the start of the transient.
-.ic v(xdut.vcm)=1.05 v(xdut.topp)=1.05 v(xdut.topn)=1.05 v(xdut.otap)=1.05
-+ v(xdut.otam)=1.05
-
 * Gear integration, since the trapezoidal rule rang at clock breakpoints.
 * Steps of 0.5 ns left errors of 0.7 mV between periods; 0.1 ns steps
 * bring that under 0.1 mV.
-.option klu bypass=1 method=gear
+* Gmin and source stepping are skipped. Newton iteration fails on the whole
+* core, and the true gmin stepping that follows can return a point that is
+* no solution (cell outputs near mid-supply, up to 1 A from VDD), so the
+* operating point comes from ngspice's transient start instead.
+.option klu bypass=1 method=gear gminsteps=0 srcsteps=0
 .tran 0.1n 1210n
 
 *------------------------------------------------------------------------------
@@ -82,6 +79,9 @@ cloadn outn 0 2p
 * edge. The clock edge itself moves the high output by about 2 mV at ss_hot
 * before CLKd2 has fallen, alike in every period, and read inside the edge
 * it made the result depend on where the time points fell.
+* Supply current at the operating point, about 1 mA on the true one
+.meas tran idd_op_ma find par('-i(vdd)*1000') at=0
+
 .meas tran p_up    find v(outp) at=599.5n
 .meas tran m_up    find v(outn) at=599.5n
 .meas tran p_down  find v(outp) at=499.5n

@@ -17,8 +17,9 @@ ibias bias_supply ibias 10u
 dclamp ibias bias_supply clamp
 .model clamp d(is=1e-14)
 
-* Clock and selects follow the supply, as the driving logic would
-bclk clk_source 0 v=v(vdd)*(v(clk_phase)>0.5)
+* Clock and selects follow the supply, as the driving logic would. The
+* clock keeps the 0.5 ns edges of its phase source.
+bclk clk_source 0 v=v(vdd)*v(clk_phase)
 vclk_phase clk_phase 0 pulse(0 1 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
 vlow low 0 0

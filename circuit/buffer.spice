@@ -44,8 +44,9 @@ CJN  VDD  VSS  125f
 * Sink bias
 *------------------------------------------------------------------------------
 * One VBN unit is mirrored into a diode of 8 um fingers, so the sinks run at
-* a quarter of the current density of the VBN reference. Their saturation
-* voltage falls from 0.16 V to 0.07 V at ss_cold.
+* an eighth of the current density of the VBN reference (10 uA in 16 um
+* against 10 uA in 2 um). Their saturation voltage falls from 0.16 V to
+* 0.07 V at ss_cold.
 XBN  BIASP VBN    VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBP  BIASP BIASP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBM  BIASN BIASP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -176,7 +176,7 @@ of the first cut's L = 0.15 um, so the gain rose from 0.90 to 0.945 to
 0.98 at every corner, and the width keeps them in moderate inversion, so
 the lowest output at ss_cold is 0.226 V. The sinks are W = 200 um, L = 1 um
 devices of 8 um fingers on a local bias diode, which one VBN unit feeds
-through a PMOS mirror. They run at a quarter of the current density of the
+through a PMOS mirror. They run at an eighth of the current density of the
 VBN reference, and their saturation voltage at ss_cold is 0.068 V instead
 of 0.156 V. The bias branch costs 20 uA.
 
