@@ -62,6 +62,7 @@ def main():
         "dnl_cal_lsb": max(abs(value) for value in dnl_after.values()),
         "midcode_step_lsb": dnl_after[512],
         "ota_error_lsb": linearity.worst(ota_error),
+        "ota_error_abs_lsb": abs(linearity.worst(ota_error)),
         "supply_mw": supply_mw,
         "reference_mw": reference_mw,
         "power_mw": supply_mw + reference_mw,
