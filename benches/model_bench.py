@@ -32,7 +32,7 @@ TONE_SEEDS = (1, 2, 3)
 
 OTA_LIMIT, OTA_STEP = 3e-3, 0.05e-3
 BUFFER_SWEEP = (0.70, 1.40, 0.01)
-COMPARATOR_STEPS = np.arange(-175e-6, 176e-6, 50e-6)
+COMPARATOR_STEPS = np.arange(-155e-6, 156e-6, 10e-6)
 WARM_PERIODS = 1
 
 SPICEINIT = """set num_threads=1
@@ -283,7 +283,7 @@ def write_parameters(path, blocks, comparator):
 
     gain_db = 20 * math.log10(float(np.interp(0.0, vod, gain)))
     return {"ota_gain_db": gain_db, "ota_offset_uv": offset * 1e6, "cmp_offset_uv": offset_v * 1e6,
-            "cmp_polarity": polarity,
+            "cmp_offset_abs_uv": abs(offset_v) * 1e6, "cmp_polarity": polarity,
             "decision_noise_uv": noise["cmp_noise"] * 1e6, "out_noise_uv": noise["out_noise"] * 1e6,
             "unit_ff": unit * 1e15, "top_ground_pf": max(grounds) * 1e12}
 

@@ -112,7 +112,10 @@ let comparator_gain = abs(v(xcomp.g3p)-v(xcomp.g3m))
 print comparator_gain
 set gain_text = "$&comparator_gain"
 
-* Noise at the latch inputs, referred back to the OTA outputs
+* Noise at the latch inputs, referred back to the OTA outputs. This is an
+* estimate of the decision noise. .noise treats the flip phase as stationary
+* from 1 kHz, so the low-frequency noise of the OTA and comparator, which the
+* PH1 sampling largely removes, is counted in full.
 noise v(xcomp.g3p,xcomp.g3m) vrefp dec 20 1k 10G
 setplot noise6
 let decision_flip_uv = onoise_total*1e6/$gain_text

@@ -22,6 +22,7 @@ def main():
 
     # Each half samples kT/C on its top plate and flips it to its output,
     # so the differential output carries twice that variance.
+    # Both totals are estimates, stationary .noise of the flip phase plus kT/C.
     ktc_uv = math.sqrt(2 * BOLTZMANN * kelvin / (c_half_pf * 1e-12)) * 1e6
     out_uv = math.hypot(out_flip_uv, ktc_uv)
     decision_uv = math.hypot(decision_flip_uv, ktc_uv)

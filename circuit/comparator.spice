@@ -23,12 +23,12 @@ XZIMP VCM   PH1B  g1m   VDD   sky130_fd_pr__pfet_01v8      W=24   L=0.15 nf=1 ad
 *------------------------------------------------------------------------------
 * Preamplifier stage 1
 *------------------------------------------------------------------------------
-XR1P  VDD   o1m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=38                                                $ 26 kOhm, 0.75 V drop, gain 12.7
+XR1P  VDD   o1m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=38                                                $ 26 kOhm, 0.75 V drop, gain 14
 XR1M  VDD   o1p   VSS         sky130_fd_pr__res_high_po    w=0.5   l=38                                                $ matches XR1P
-XM1P  o1m   g1p   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=80   L=0.25 nf=1 ad=23.2  as=23.2  pd=160.6 ps=160.6      $ wide for gm, lvt keeps the tail in saturation
-XM1M  o1p   g1m   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=80   L=0.25 nf=1 ad=23.2  as=23.2  pd=160.6 ps=160.6      $ matches XM1P
+XM1P  o1m   g1p   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.35 nf=1 ad=34.8  as=34.8  pd=240.6 ps=240.6      $ area for offset and flicker, short of loading the OTA
+XM1M  o1p   g1m   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.35 nf=1 ad=34.8  as=34.8  pd=240.6 ps=240.6      $ matches XM1P
 * band limit
-XC1L  c1p   c1m               sky130_fd_pr__cap_mim_m3_1   w=6.5   l=6.5                                               $ 85 fF, sets the 26 MHz pole in PH2
+XC1L  c1p   c1m               sky130_fd_pr__cap_mim_m3_1   w=6.5   l=6.5                                               $ 85 fF, sets the PH2 pole, see below
 XW1P  o1p   band  c1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ Ron far below the cap impedance
 XW1PP o1p   bandb c1p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ pairs with XW1P
 XW1M  o1m   band  c1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XW1P
@@ -134,6 +134,9 @@ XH3   q      EN     VSS    VSS    VDD    VDD    OUT    sky130_fd_sc_hd__and2_2  
 * The band limit caps connect at the PH2 rise and stay on until the PH1 rise.
 * Releasing them at the PH2 fall would kick the latch input in the middle of
 * a decision. They are kept out of PH1 so that the offset settles quickly.
+* They start PH2 empty while the stage outputs hold the stored offset, and
+* the step must decay before STROBE. Doubling XC1L, or XC2L at 200 fF, added
+* tens of uV of residual offset in mismatch runs, so neither is larger.
 XBS   PH1    bandn  enb    VSS    VSS    VDD    VDD    band   sky130_fd_sc_hd__nor3_1                                  $ held low while disabled
 XBR   PH2    band   VSS    VSS    VDD    VDD    bandn  sky130_fd_sc_hd__nor2_1
 XBI   band   VSS    VSS    VDD    VDD    bandb  sky130_fd_sc_hd__inv_1
