@@ -1257,8 +1257,10 @@ at no seed, with 0.49 dB to spare at ss_hot.
 
 ``tools/startup_cal.py`` (``make startup-cal``) takes the deck of a tt
 circuit run, ramps both supplies from zero to 1.8 V over the 250 ns before
-the RST_N edge, drops the hold on VCM, since every node then starts from
-zero, and runs it again. It compares the trim codes, the calibration time
+the RST_N edge and runs it again. The circuit deck of that time held VCM
+while its operating point was solved, and the tool dropped that hold,
+since every node starts from zero on a ramp. The deck now holds no node
+(section 15). It compares the trim codes, the calibration time
 and the DNL after calibration with those of the steady run. It was run once
 on the tt circuit run of the CI run of commit 19cfb10
 (``build/startup_cal``, 674 CPU seconds, schematic with the extracted

@@ -19,7 +19,6 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 
 SUPPLY = re.compile(r"^(vdd vdd 0|vbias_supply bias_supply 0) \{vdd\}$", re.M)
 RELEASE = re.compile(r"^vrst rst_source 0 pwl\(0 0 (\d+)n 0 ", re.M)
-HOLD = re.compile(r"^\.ic .*$", re.M)
 TRIMS = [f"trim_{half}{bit}" for half in "pn" for bit in (7, 8, 9)]
 
 
@@ -32,8 +31,7 @@ def ramped(deck):
     deck, count = SUPPLY.subn(lambda match: f"{match[1]} {ramp}", deck)
     if count != 2:
         raise SystemExit(f"startup_cal: found {count} supply sources in the deck, not 2")
-    # The ramp starts every node from zero, so the operating point needs no hold
-    return HOLD.sub("", deck)
+    return deck
 
 
 def figures(folder):
