@@ -56,7 +56,7 @@ cloadn outn 0 2p
 ccal cal_done 0 10f
 
 * Saved vectors
-.save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)
+.save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2) v(xdut.xcore.xclock.ph2_late)
 .save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)
 .save v(xdut.rp7_0) v(xdut.rp7_1) v(xdut.rp7_2) v(xdut.rp7_3) v(xdut.rp8_0) v(xdut.rp8_1) v(xdut.rp8_2) v(xdut.rp8_3) v(xdut.rp9_0) v(xdut.rp9_1) v(xdut.rp9_2) v(xdut.rp9_3)
 .save v(xdut.rn7_0) v(xdut.rn7_1) v(xdut.rn7_2) v(xdut.rn7_3) v(xdut.rn8_0) v(xdut.rn8_1) v(xdut.rn8_2) v(xdut.rn8_3) v(xdut.rn9_0) v(xdut.rn9_1) v(xdut.rn9_2) v(xdut.rn9_3)
@@ -82,8 +82,10 @@ ccal cal_done 0 10f
 
 * Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the
 * clock edge itself moves the outputs by up to 2 mV before CLKd2 falls.
-* The OTA error is read where rising CLKd2 leaves 5 % of VDD, before
-* either gate of the CLKd2 switch conducts (CLKD2B lags by an inverter).
+* The OTA error is read where the CLKd2 delay's own edge (ph2_late)
+* crosses half the supply, about 0.25 ns before CLKD2 moves. Read on
+* CLKD2 itself, a 2 ns step that spans the edge put part of the
+* buffer's kick into the interpolated value.
 .meas tran pre_p0 find v(outp) at=799.5n
 .meas tran pre_m0 find v(outn) at=799.5n
 .meas tran pre_p1023 find v(outp) at=999.5n
@@ -102,51 +104,51 @@ ccal cal_done 0 10f
 .meas tran pre_m512 find v(outn) at=2199.5n
 .meas tran cal_p0 find v(outp) at=9799.5n
 .meas tran cal_m0 find v(outn) at=9799.5n
-.meas tran ota_rise_p0 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=9755n
+.meas tran ota_rise_p0 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=9755n
 .meas tran ota_fall_p0 find v(xdut.xcore.otap) at=9799.5n
-.meas tran ota_rise_m0 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=9755n
+.meas tran ota_rise_m0 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=9755n
 .meas tran ota_fall_m0 find v(xdut.xcore.otam) at=9799.5n
 .meas tran cal_p1023 find v(outp) at=9999.5n
 .meas tran cal_m1023 find v(outn) at=9999.5n
-.meas tran ota_rise_p1023 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=9955n
+.meas tran ota_rise_p1023 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=9955n
 .meas tran ota_fall_p1023 find v(xdut.xcore.otap) at=9999.5n
-.meas tran ota_rise_m1023 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=9955n
+.meas tran ota_rise_m1023 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=9955n
 .meas tran ota_fall_m1023 find v(xdut.xcore.otam) at=9999.5n
 .meas tran cal_p127 find v(outp) at=10199.5n
 .meas tran cal_m127 find v(outn) at=10199.5n
-.meas tran ota_rise_p127 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10155n
+.meas tran ota_rise_p127 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10155n
 .meas tran ota_fall_p127 find v(xdut.xcore.otap) at=10199.5n
-.meas tran ota_rise_m127 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10155n
+.meas tran ota_rise_m127 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10155n
 .meas tran ota_fall_m127 find v(xdut.xcore.otam) at=10199.5n
 .meas tran cal_p128 find v(outp) at=10399.5n
 .meas tran cal_m128 find v(outn) at=10399.5n
-.meas tran ota_rise_p128 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10355n
+.meas tran ota_rise_p128 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10355n
 .meas tran ota_fall_p128 find v(xdut.xcore.otap) at=10399.5n
-.meas tran ota_rise_m128 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10355n
+.meas tran ota_rise_m128 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10355n
 .meas tran ota_fall_m128 find v(xdut.xcore.otam) at=10399.5n
 .meas tran cal_p255 find v(outp) at=10599.5n
 .meas tran cal_m255 find v(outn) at=10599.5n
-.meas tran ota_rise_p255 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10555n
+.meas tran ota_rise_p255 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10555n
 .meas tran ota_fall_p255 find v(xdut.xcore.otap) at=10599.5n
-.meas tran ota_rise_m255 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10555n
+.meas tran ota_rise_m255 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10555n
 .meas tran ota_fall_m255 find v(xdut.xcore.otam) at=10599.5n
 .meas tran cal_p256 find v(outp) at=10799.5n
 .meas tran cal_m256 find v(outn) at=10799.5n
-.meas tran ota_rise_p256 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10755n
+.meas tran ota_rise_p256 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10755n
 .meas tran ota_fall_p256 find v(xdut.xcore.otap) at=10799.5n
-.meas tran ota_rise_m256 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10755n
+.meas tran ota_rise_m256 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10755n
 .meas tran ota_fall_m256 find v(xdut.xcore.otam) at=10799.5n
 .meas tran cal_p511 find v(outp) at=10999.5n
 .meas tran cal_m511 find v(outn) at=10999.5n
-.meas tran ota_rise_p511 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10955n
+.meas tran ota_rise_p511 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10955n
 .meas tran ota_fall_p511 find v(xdut.xcore.otap) at=10999.5n
-.meas tran ota_rise_m511 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10955n
+.meas tran ota_rise_m511 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=10955n
 .meas tran ota_fall_m511 find v(xdut.xcore.otam) at=10999.5n
 .meas tran cal_p512 find v(outp) at=11199.5n
 .meas tran cal_m512 find v(outn) at=11199.5n
-.meas tran ota_rise_p512 find v(xdut.xcore.otap) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=11155n
+.meas tran ota_rise_p512 find v(xdut.xcore.otap) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=11155n
 .meas tran ota_fall_p512 find v(xdut.xcore.otap) at=11199.5n
-.meas tran ota_rise_m512 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=11155n
+.meas tran ota_rise_m512 find v(xdut.xcore.otam) when v(xdut.xcore.xclock.ph2_late)='vdd/2' rise=1 td=11155n
 .meas tran ota_fall_m512 find v(xdut.xcore.otam) at=11199.5n
 
 * Supply and reference currents after calibration

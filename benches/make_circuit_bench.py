@@ -54,7 +54,7 @@ def conversion_measures(codes):
             period = first + 2 * number + 1
             assert codes[period] == code
             delay = f"td={period * PERIOD_NS + 55}n"
-            edge = "v(xdut.xcore.clkd2)='0.05*vdd'"
+            edge = "v(xdut.xcore.xclock.ph2_late)='vdd/2'"
             before = f"at={(period + 1) * PERIOD_NS - 0.5}n"
             lines.append(f".meas tran {block}_p{code} find v(outp) {before}")
             lines.append(f".meas tran {block}_m{code} find v(outn) {before}")
@@ -109,7 +109,7 @@ def main():
         "ccal cal_done 0 10f",
         "",
         "* Saved vectors",
-        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)",
+        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2) v(xdut.xcore.xclock.ph2_late)",
         ".save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)",
         ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[:12]),
         ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[12:]),
@@ -135,8 +135,10 @@ def main():
         "",
         "* Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the",
         "* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls.",
-        "* The OTA error is read where rising CLKd2 leaves 5 % of VDD, before",
-        "* either gate of the CLKd2 switch conducts (CLKD2B lags by an inverter).",
+        "* The OTA error is read where the CLKd2 delay's own edge (ph2_late)",
+        "* crosses half the supply, about 0.25 ns before CLKD2 moves. Read on",
+        "* CLKD2 itself, a 2 ns step that spans the edge put part of the",
+        "* buffer's kick into the interpolated value.",
         *conversion_measures(codes),
         "",
         "* Supply and reference currents after calibration",

@@ -112,10 +112,10 @@ XL3P  lp    lm    VDD   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.5  nf=1 ad
 XL3M  lm    lp    VDD   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XL3P
 
 * reset
-XL4P  lp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ precharge well inside the reset time
-XL4M  lm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XL4P
-XL5P  xp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ clears memory on the internal nodes
-XL5M  xm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=1    L=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XL5P
+XL4P  lp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ minimum, its channel charge kicked lp above VDD
+XL4M  lm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ matches XL4P
+XL5P  xp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ clears memory, minimum for little charge into xp
+XL5M  xm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ matches XL5P
 
 *------------------------------------------------------------------------------
 * Decision hold

@@ -5,8 +5,11 @@
 *------------------------------------------------------------------------------
 * Gate-line bootstrap
 *------------------------------------------------------------------------------
-* GATE is lifted to OUT plus about 0.9 VDD during PH2, which overstresses no
-* oxide because every device here sees at most about VDD between terminals.
+* GATE is lifted to OUT plus about 0.9 VDD during PH2. No device here, and
+* no flip device whose channel sits at OUT, then sees more than 1.94 V
+* between two terminals at any corner of the stress bench. A flip device
+* whose channel sat on a reference would see 2.0 to 2.2 V, so the trim's
+* enable gate is placed on the plate side of its flip device.
 .subckt switches_boost OUT GATE PH2 PH2B VDD VSS
 
 * bootstrap capacitor
@@ -18,13 +21,18 @@ XM1 boost_top    GATE VDD boost_top sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1
 XM2 boost_bottom PH2B VSS VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small, it briefly fights OUT at the end of PH2
 
 * gate line reset
-* The cascode keeps the lower device below VDD while GATE is boosted.
-XM3 GATE    VDD  cascode VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ must overpower XM5 at reset
-XM4 cascode PH2B VSS     VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ same as XM3
+* The cascode keeps the lower device below VDD while GATE is boosted. A
+* regular cascode left its source near 0.85 V at ss_cold, so its own drain
+* to source reached 2.04 V.
+XM3 GATE    VDD  cascode VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ lvt for a higher source, must overpower XM5 at reset
+XM4 cascode PH2B VSS     VSS sky130_fd_pr__nfet_01v8     W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ same size as XM3
 
 * lift in PH2
+* The plate dips about 0.4 V below ground at the start of the lift, until
+* XM9 conducts, and pgate follows it. XM6 therefore returns pgate to
+* boost_top, because from VDD it saw 2.1 to 2.3 V drain to source.
 XM5 GATE         pgate boost_top    boost_top sky130_fd_pr__pfet_01v8     W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ gate line up in about 0.2 ns
-XM6 pgate        GATE  VDD          VDD       sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42    $ weak so that XM7 wins at the start of PH2
+XM6 pgate        GATE  boost_top    boost_top sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42    $ weak so that XM7 wins at the start of PH2
 XM7 pgate        PH2   boost_bottom VSS       sky130_fd_pr__nfet_01v8     W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ starts the lift
 XM8 pgate        GATE  boost_bottom VSS       sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ keeps XM5 on above VDD - Vt
 XM9 boost_bottom GATE  OUT          VSS       sky130_fd_pr__nfet_01v8_lvt W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58    $ lifts the cap onto OUT
@@ -53,10 +61,15 @@ XMF B GATE   OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wflip} L=0.15 nf=1 ad={0.2
 *------------------------------------------------------------------------------
 * Trim switch
 *------------------------------------------------------------------------------
-* A disabled trim stays on VREFN. Its flip path is opened by the static
-* transmission gate, because the flip device shares the bootstrapped line.
+* A disabled trim stays on VREFN. The static transmission gate opens its
+* flip path on the plate side, so the flip device still closes onto OUT in
+* PH2 and never holds the boosted gate over a reference.
+* The flip path is sized at ss_cold for time constants no longer than those
+* of the first cut, whose enable gate sat at OUT: 63, 74, 103 and 101 ps for
+* the quarter, half, unit and two-unit trims (81, 107, 168 and 132 ps
+* before). The wider flip device adds about 6 um of gate to each gate line.
 .subckt switches_trim B S EN OUT GATE PH1 PH1B VREFP VREFN VDD VSS
-+ wflip=0.42 wtgp=2 wtgn=1
++ wflip=1 wtgp=3 wtgn=1.5
 
 * drivers
 XDP PH1  S  EN VSS VSS VDD VDD gate_p sky130_fd_sc_hd__nand3_1
@@ -64,11 +77,11 @@ XDN PH1B S  EN VSS VSS VDD VDD gate_n sky130_fd_sc_hd__o21ai_1
 XDE EN   VSS VSS VDD VDD enable_b        sky130_fd_sc_hd__inv_1
 
 * switches
-XMP  B      gate_p   VREFP VDD sky130_fd_pr__pfet_01v8     W=0.42   L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN  B      gate_n   VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42   L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMF  B      GATE     flip  VSS sky130_fd_pr__nfet_01v8_lvt W={wflip} L=0.15 nf=1 ad={0.29*wflip} as={0.29*wflip} pd={2*(wflip+0.29)} ps={2*(wflip+0.29)}
-XMEP flip   enable_b OUT   VDD sky130_fd_pr__pfet_01v8_lvt W={wtgp}  L=0.35 nf=1 ad={0.29*wtgp}  as={0.29*wtgp}  pd={2*(wtgp+0.29)}  ps={2*(wtgp+0.29)}
-XMEN flip   EN       OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wtgn}  L=0.15 nf=1 ad={0.29*wtgn}  as={0.29*wtgn}  pd={2*(wtgn+0.29)}  ps={2*(wtgn+0.29)}
+XMP  B    gate_p   VREFP VDD sky130_fd_pr__pfet_01v8     W=0.42    L=0.15 nf=1 ad=0.122         as=0.122         pd=1.42             ps=1.42
+XMN  B    gate_n   VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42    L=0.15 nf=1 ad=0.122         as=0.122         pd=1.42             ps=1.42
+XMEP B    enable_b flip  VDD sky130_fd_pr__pfet_01v8_lvt W={wtgp}  L=0.35 nf=1 ad={0.29*wtgp}  as={0.29*wtgp}  pd={2*(wtgp+0.29)}  ps={2*(wtgp+0.29)}    $ 3 um from 2, its junction now loads the plate
+XMEN B    EN       flip  VSS sky130_fd_pr__nfet_01v8_lvt W={wtgn}  L=0.15 nf=1 ad={0.29*wtgn}  as={0.29*wtgn}  pd={2*(wtgn+0.29)}  ps={2*(wtgn+0.29)}    $ half of XMEP, as before
+XMF  flip GATE     OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wflip} L=0.15 nf=1 ad={0.29*wflip} as={0.29*wflip} pd={2*(wflip+0.29)} ps={2*(wflip+0.29)}   $ 1 um from 0.42, its channel now sits at OUT with less overdrive
 
 .ends switches_trim
 
@@ -122,15 +135,15 @@ XG9B B_9B S_9B OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_group wrefp=3
 XT7_0 B_R7_0 S_7  R7_0 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT7_1 B_R7_1 S_7  R7_1 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT7_2 B_R7_2 S_7  R7_2 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
-XT7_3 B_R7_3 S_7  R7_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1 wtgp=4 wtgn=2      $ two units
+XT7_3 B_R7_3 S_7  R7_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1.5 wtgp=6 wtgn=3    $ two units, widths from 1, 4 and 2 for the plate-side enable gate
 XT8_0 B_R8_0 S_8A R8_0 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT8_1 B_R8_1 S_8A R8_1 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT8_2 B_R8_2 S_8A R8_2 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
-XT8_3 B_R8_3 S_8A R8_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1 wtgp=4 wtgn=2      $ two units
+XT8_3 B_R8_3 S_8A R8_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1.5 wtgp=6 wtgn=3    $ two units, widths from 1, 4 and 2 for the plate-side enable gate
 XT9_0 B_R9_0 S_9A R9_0 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT9_1 B_R9_1 S_9A R9_1 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
 XT9_2 B_R9_2 S_9A R9_2 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim
-XT9_3 B_R9_3 S_9A R9_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1 wtgp=4 wtgn=2      $ two units
+XT9_3 B_R9_3 S_9A R9_3 OUT flip_gate PH1 PH1B VREFP VREFN VDD VSS switches_trim wflip=1.5 wtgp=6 wtgn=3    $ two units, widths from 1, 4 and 2 for the plate-side enable gate
 
 .ends switches_half
 
