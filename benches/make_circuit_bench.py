@@ -16,6 +16,11 @@ SECOND_BLOCK = RELEASE_PERIOD + CALIBRATION_PERIODS
 STOP = SECOND_BLOCK + 2 * len(MEASURED) + 1
 TRIMS = [f"{half}{bit}_{index}" for half in "PN" for bit in (7, 8, 9) for index in range(4)]
 
+# OTA samples after the rising CLK edge, read 0.5 ns apart from 10 to 28 ns
+OTA_FIRST_NS = 10
+OTA_SPACING_NS = 0.5
+OTA_SAMPLES = 37
+
 
 def sequence():
     """Codes by period; each measured code follows a full-scale code of the other sign.
@@ -54,13 +59,15 @@ def conversion_measures(codes):
             period = first + 2 * number + 1
             assert codes[period] == code
             delay = f"td={period * PERIOD_NS + 55}n"
-            edge = "v(xdut.xcore.xclock.ph2_late)='vdd/2'"
             before = f"at={(period + 1) * PERIOD_NS - 0.5}n"
             lines.append(f".meas tran {block}_p{code} find v(outp) {before}")
             lines.append(f".meas tran {block}_m{code} find v(outn) {before}")
             if block == "cal":
+                lines.append(f".meas tran clkd2_rise{code} when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 {delay}")
                 for side, node in (("p", "otap"), ("m", "otam")):
-                    lines.append(f".meas tran ota_rise_{side}{code} find v(xdut.xcore.{node}) when {edge} rise=1 {delay}")
+                    for index in range(OTA_SAMPLES):
+                        at_ps = round(1000 * (period * PERIOD_NS + PERIOD_NS / 2 + OTA_FIRST_NS + index * OTA_SPACING_NS))
+                        lines.append(f".meas tran ota_{side}{code}_at{at_ps} find v(xdut.xcore.{node}) at={at_ps}p")
                     lines.append(f".meas tran ota_fall_{side}{code} find v(xdut.xcore.{node}) {before}")
     return lines
 
@@ -109,7 +116,7 @@ def main():
         "ccal cal_done 0 10f",
         "",
         "* Saved vectors",
-        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2) v(xdut.xcore.xclock.ph2_late)",
+        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)",
         ".save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)",
         ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[:12]),
         ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[12:]),
@@ -135,10 +142,10 @@ def main():
         "",
         "* Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the",
         "* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls.",
-        "* The OTA error is read where the CLKd2 delay's own edge (ph2_late)",
-        "* crosses half the supply, about 0.25 ns before CLKD2 moves. Read on",
-        "* CLKD2 itself, a 2 ns step that spans the edge put part of the",
-        "* buffer's kick into the interpolated value.",
+        "* The OTA outputs are sampled every 0.5 ns in the flip phase, and the",
+        "* figures take the last sample at least one step limit before CLKD2",
+        "* leaves 5 % of VDD. A value read at the edge itself is interpolated",
+        "* across a step that can end after the buffer's kick.",
         *conversion_measures(codes),
         "",
         "* Supply and reference currents after calibration",

@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,10 @@ from measure import linearity, ngspice_log
 MEASURED = (0, 1023, 127, 128, 255, 256, 511, 512)
 TRIM_WEIGHTS = (0.25, 0.5, 1.0, 2.0)
 
+# The bench's step limit. A sample this far before the CLKd2 edge is
+# interpolated between time points that both precede the edge.
+STEP_LIMIT_S = 2e-9
+
 
 def levels(values, block):
     result = {}
@@ -18,6 +23,18 @@ def levels(values, block):
         plus, minus = ngspice_log.need(values, f"{block}_p{code}", f"{block}_m{code}")
         result[code] = plus - minus
     return result
+
+
+def ota_before_clkd2(values, code, side):
+    """The last OTA sample at least one step limit before CLKD2 rises."""
+    (crossing,) = ngspice_log.need(values, f"clkd2_rise{code}")
+    pattern = re.compile(rf"ota_{side}{code}_at(\d+)$")
+    samples = sorted((int(match[1]) * 1e-12, value) for name, value in values.items()
+                     if (match := pattern.match(name)))
+    early = [value for time, value in samples if time <= crossing - STEP_LIMIT_S]
+    if not early:
+        raise ngspice_log.LogError(f"no OTA sample of code {code} precedes the CLKd2 rise by {STEP_LIMIT_S * 1e9:g} ns")
+    return early[-1]
 
 
 def trim_code(values, half, bit, vdd):
@@ -46,8 +63,8 @@ def main():
 
     ota_error = []
     for code in MEASURED:
-        rise_p, rise_m, fall_p, fall_m = ngspice_log.need(
-            values, f"ota_rise_p{code}", f"ota_rise_m{code}", f"ota_fall_p{code}", f"ota_fall_m{code}")
+        rise_p, rise_m = ota_before_clkd2(values, code, "p"), ota_before_clkd2(values, code, "m")
+        fall_p, fall_m = ngspice_log.need(values, f"ota_fall_p{code}", f"ota_fall_m{code}")
         ota_error.append(((rise_p - rise_m) - (fall_p - fall_m)) / step)
 
     i_vdd, i_bias, i_vrefp, i_vrefn = ngspice_log.need(values, "i_vdd", "i_bias", "i_vrefp", "i_vrefn")

@@ -99,8 +99,9 @@ False operating point
    0.39 to 0.49 LSB in four such runs. The settle and circuit benches hold
    VCM (and the settle bench the top plates and OTA outputs) at their
    values while the operating point is solved. At ff_cold the settle bench
-   still starts from a false bias point (VBN 0.965 V), and its 0.49 LSB
-   there is that artefact. That corner is not one of the row's corners.
+   still started from a false bias point (VBN 0.965 V), and its 0.49 LSB
+   there was that artefact. The cause is ngspice's true gmin stepping, and
+   the benches now avoid it (section 15.5).
 
 Differential loop break
    ``alter`` does not change the AC phase of a source, so both Tian probes
@@ -363,7 +364,8 @@ extracted array).
    * - Swapped CMFB inputs (the planted fault)
      - cm_error_mv 462 at tt
 
-Three budgets of the plan are still missed, and no row holds them:
+Three budgets of the plan were still missed, and no row held them. The
+first two are repaired and held by rows in section 15.
 
 - With the extracted array each top plate carries 0.85 pF to ground and
   each MSB bottom plate about 0.26 pF, so the flip-loop crossover is 64 to

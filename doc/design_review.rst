@@ -10,8 +10,12 @@ it. They worked concrete cases through it and ran no simulation. A second
 reading of the plan, also without simulation, added cases S1 to S3. The
 first circuit was then reviewed by running the circuit bench, short core
 decks and the kit's junction cards alone at tt, which gave findings R11 to
-R18. Each finding is listed in the following table with its failing case,
-severity, fix and the test or run that covers it.
+R18. The built circuit, with every row of the specification met, was
+reviewed again by reading its netlists and running short block decks,
+which gave findings R19 to R31. Each finding is listed in the following
+table with its failing case, severity, fix and the test or run that covers
+it. Findings R24 to R28 (the trim bank, the array's wiring and shield, the
+model's gain and the CI time) are not repaired yet and are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +157,7 @@ severity, fix and the test or run that covers it.
        0.891 V at ff_hot.
      - Serious
      - Follower L = 0.35 um and W = 120 um for a gain of 0.98, sinks of
-       8 um fingers on their own bias at a quarter of the reference current
+       8 um fingers on their own bias at an eighth of the reference current
        density.
      - buffer_inl and buffer_sink_headroom rows (buffer bench), full_scale
        and function at every corner
@@ -205,3 +209,81 @@ severity, fix and the test or run that covers it.
        final values from periods that carried the same residue, and now
        repeats the code instead.
      - dnl_calibrated at ss_cold and ss_hot, buffer_settling
+   * - R19
+     - A disabled trim kept its bottom plate on VREFN while its flip device
+       sat on the bootstrapped gate line, so the device held 2.10 to
+       2.16 V from gate to channel for half of every period.
+     - Serious
+     - The enable gate sits between the bottom plate and the flip device,
+       so every flip device's channel is at the OTA output. The stress
+       bench also found two bootstrap devices over the rating (XM6 drain
+       to source 2.09 to 2.28 V, XM3 2.04 V at ss_cold), now mended. The
+       comparator's latch input devices see 2.28 to 2.44 V and are pending.
+     - stress bench, rows gate_stress (switches) and comparator_stress
+       (pending), every corner
+   * - R20
+     - The OTA's PMOS cascodes kept 36 mV above saturation at ss_hot with
+       one output at 1.3 V, from a small VCASP diode whose threshold sigma
+       was about 16.6 mV, and the gain there was 46.7 dB against the
+       plan's 50 dB.
+     - Serious
+     - VCASP diode of 2.5 um by 0.5 um at 4 uA/um (about 5 mV sigma), PMOS
+       sources at L = 0.35 um, cascodes at 0.6 uA/um, CMFB sense resistors
+       of 1 MOhm. Smallest margin 70 mV at ss_hot.
+     - ota_gain bench, rows ota_gain at every corner and
+       ota_gain_mismatch with eight seeds at ss_hot
+   * - R21
+     - The flip-loop crossover was 64 to 80 MHz with the extracted array,
+       and the OTA was printed 0.7 to 1.3 LSB from its final value when
+       CLKd2 connected the buffer.
+     - Serious
+     - About 1.7 times the OTA current (input pair 72 um, 33-unit tail) for
+       a crossover of at least 100 MHz at every corner. The OTA error was
+       read on the CLKD2 edge itself, where a 2 ns step put part of the
+       buffer's kick into the value, so it is now read on the CLKd2
+       delay's own edge, about 0.25 ns earlier.
+     - circuit bench, row ota_settled at every corner, loop bench,
+       buffer_settling, power
+   * - R22
+     - The long nets along the 292 um array carried no wire load, so the
+       bootstrap ratio, the OTA load and the phase edges were optimistic.
+     - Moderate
+     - Each long net carries its length times 0.1 fF/um (the kit's
+       extraction rules for met2 and met3 plus neighbours): OTA outputs
+       20 fF, phase lines 30 fF, flip gate lines 15 fF, selects and trims
+       15 fF each, references 40 fF.
+     - loop, settle and circuit benches rerun at every corner
+   * - R23
+     - The comparator's decision noise (82 uV at tt) and residual offset
+       had no row, and the offset was read with 50 uV steps.
+     - Serious
+     - A 10 uV staircase and a wider, longer input pair. The offset reads
+       below 5 uV at every corner. The decision noise estimate is still
+       70 to 90 uV, mostly OTA noise inside the preamplifier band, and is
+       pending after three attempts.
+     - rows comparator_offset (model bench) and comparator_noise (noise
+       bench, pending) at every corner
+   * - R29
+     - The buffer's comment gave its sinks a quarter of the reference
+       current density, where it is an eighth.
+     - Moderate
+     - Comment and design notes corrected.
+     - reading of circuit/buffer.spice
+   * - R30
+     - The start-up bench's clock switched with zero rise time.
+     - Moderate
+     - The clock follows its phase source's 0.5 ns edges.
+     - cmfb_startup at every corner
+   * - R31
+     - At ff_cold the settle bench started from a false operating point
+       (VBN 0.965 V) and read 0.43 to 0.54 LSB of settling.
+     - Moderate
+     - Newton iteration fails on the whole core at every corner, and
+       ngspice's true gmin stepping that follows returned points with every
+       cell output near mid-supply and 0.5 to 1 A from VDD (ff_cold, and
+       with other solver options ss_cold, ss_hot and ff_hot). The settle
+       and circuit benches skip gmin and source stepping and take ngspice's
+       transient start, with no held node. Each bench prints its supply
+       current at the operating point, held to 5 mA.
+     - start_current rows of the circuit, settle, stress, loop and noise
+       benches at every corner, the crossing ff_cold_rc_high rerun
