@@ -850,10 +850,9 @@ The figures are in the following table.
      - 0.221
 
 Every figure meets the limit of its row. The settling figure of
-ff_cold_rc_high (0.43 LSB) is within the 0.5 LSB limit, but it is larger
-than at the other crossings, and it is at the fast and cold corner where
-the settle bench starts from a false bias point (section 1.3). It was not
-examined further. The whole circuit was not run at the crossings, and the
+ff_cold_rc_high (0.43 LSB) came from a false operating point of the settle
+bench. The crossing was run again with the repaired circuits and benches
+(section 15.5). The whole circuit was not run at the crossings, and the
 array's bench, which has no transistors, was not run there either, since
 its capacitor corners are the locked ones.
 
@@ -1294,3 +1293,264 @@ without a second simulation. The results are in the following table.
 The 20 idle cycles after reset release are enough for the common mode to
 settle after a ramp that ends at the RST_N edge, so calibration picks the
 same codes. The case was not run at the other corners.
+
+15  Circuit repairs after the review of the built DAC
+=====================================================
+
+The second review of the built circuit (design review, R19 to R23 and R29
+to R31) found premises that the netlists broke and no row showed. Each
+repair below comes with a row that can fail. Figures are from the
+schematic with the extracted array, and name their run under
+``build/signoff``.
+
+15.1  Wire loads
+----------------
+
+Every long net of the schematic now carries an estimated wire load of
+0.1 fF/um times its length along the drawn array (292 um by 142 um). The
+figure is the kit's area and fringe capacitance for met2 and met3 of 0.5 to
+1 um width in Magic's extraction rules (17.5 and 12.4 aF/um2, 38 and
+41 aF/um an edge), plus about 15 % for neighbours. The loads sit in the
+block that drives each net, so every bench sees them, and are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Net
+     - Load
+     - Block
+   * - OTA outputs
+     - 20 fF each
+     - ota.spice (``ota_core``)
+   * - OTA inputs, beyond the array's own wiring
+     - 4 fF each
+     - ota.spice
+   * - PH1, PH1B, PH2, PH2B
+     - 30 fF each
+     - clockgen.spice
+   * - PH1E, PH1S, CLKD2, STROBE and their complements
+     - 5 fF each
+     - clockgen.spice
+   * - Flip gate line of each half
+     - 15 fF
+     - switches.spice
+   * - Selects and trims (50 nets), CMP, CMP_EN
+     - 15 fF each
+     - thadrz.spice (``thadrz_core``)
+   * - VREFP, VREFN
+     - 40 fF each
+     - thadrz.spice
+   * - VCM
+     - 10 fF
+     - thadrz.spice
+
+With the loads alone, the tt loop crossover fell from 72.0 to 71.1 MHz, and
+the circuit bench at tt gave a code error of 0.138 LSB, a DNL after
+calibration of 0.127 LSB, 1.237 mW and an OTA error of 1.13 LSB at the
+CLKd2 rise (``wire_loop``, ``wire_circ``).
+
+15.2  Trim flip switches and the stress bench
+---------------------------------------------
+
+The enable gate of each trim now sits between its bottom plate and its
+flip device, so the flip device's channel is at the OTA output whether the
+trim is enabled or not, as for every other flip switch. The stress bench
+(``benches/stress.sp``, measures written by ``benches/make_stress_bench.py``)
+runs the core for six periods of alternating full-scale codes, with every
+trim seen enabled and disabled and the comparator enabled for half the
+run, and prints the largest gate-to-source, gate-to-drain and
+drain-to-source voltage of every device of the switches and the comparator
+after the first period. The other blocks were measured once the same way
+and stay below VDD (bias 1.29 V, OTA 1.62 V, buffer 1.70 V). The attempts
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - S0, as landed
+     - Largest switch stress 2.09 to 2.28 V over the corners. Disabled
+       trim flip devices 2.02 to 2.16 V, the bootstrap's XM6 2.09 to
+       2.28 V (its drain follows the capacitor's bottom plate, which dips
+       about 0.4 V below ground at the start of the lift) and XM3 2.04 V
+       at ss_cold
+   * - S1, enable gate moved, XM6 source and body on the capacitor's top
+       plate, XM3 lvt
+     - Switches 1.90 to 1.93 V. The trim flip path slowed at ss_cold
+       (time constants 107 to 183 ps against 81 to 168 ps)
+   * - S2, S1 with wider trim flip and enable devices (kept)
+     - Switches 1.89 to 1.94 V, trim time constants 63 to 103 ps at
+       ss_cold, no slower than before at the other corners
+
+The comparator's latch input devices see more than the rating, and the
+attempts on it are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - C0, as landed
+     - 2.21 to 2.56 V on XL1 and XL2. The internal nodes xp and xm are
+       kicked above VDD at the latch clock's rise and when PH1 moves the
+       latch inputs, while those inputs swing from 0.35 to 1.57 V in the
+       full-scale conversions during which the logic keeps the comparator
+       enabled
+   * - C1, latch clock ended with PH2
+     - The evaluation was cut to about 1.2 ns and the latch outputs were
+       still within 30 mV of each other when it ended. Dropped
+   * - C2, reset devices XL4 and XL5 at minimum size (kept)
+     - 2.28 V at tt and 2.44 V at ff_hot (2.39 and 2.56 V before)
+   * - C3, C2 with a weaker clock driver for a slower edge
+     - 2.44 V at ff_hot, no change. Dropped
+
+comparator_stress stays on the pending list. A latch that is held in
+reset outside the calibration's own decisions, or inputs clamped in
+overload, would remove the cause. Both change the logic's enable or the
+comparator's topology and need their own review.
+
+15.3  OTA headroom, gain and settling
+-------------------------------------
+
+The ota_gain bench (``benches/ota_gain.sp``) holds the OTA with its bias
+and CMFB, 9.5 pF from each output back to the other input, 0.85 pF on
+each input and 1 pF on each output. One DC servo sets the differential
+output to 0.5 V in either sign and takes out the input offset, a second
+one trims the CMFB reference so that the outputs sit at 1.3 and 0.8 V in
+every seed, and the deck prints nothing if either ends more than 1 mV off.
+It prints the gain at 1 kHz with OTAP at 1.3 V and at 0.8 V, and the
+smallest margin above saturation of the PMOS sources and cascodes from the
+model's own VDSAT. The attempts are listed in the following table (loop,
+ota_gain and circuit benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - O0, as landed with the wire loads
+     - Crossover 63 to 78 MHz, 50.4 dB at ss_hot with XM8 36 mV above
+       saturation, OTA error 1.13 LSB at tt and 1.69 LSB at ff_hot
+   * - O1, 1.67 times the current, 120 um cascodes, old diode
+     - XM8 margin 18.5 mV at ss_hot, 51.4 dB
+   * - O2, VCASP diode swept from 0.7/0.25 to 4/0.5 um
+     - At L = 0.25 the cascodes reached 61 mV and the sources fell to
+       58 mV at ff_cold. Longer diodes lowered the smallest margin
+   * - O3, PMOS sources at L = 0.35, diode 2.5/0.5 um
+     - Smallest margins 70 and 72 mV, 52.3 dB at ss_hot, crossover
+       97.9 MHz at ss_hot
+   * - O4, tail of 33 units, 72 um input pair, 11 fixed source units
+     - Crossover 106 MHz at ss_hot, 52.75 dB, seeds 52.55 to 52.82 dB
+   * - O5, O4 with 1 MOhm CMFB sense resistors (kept)
+     - See the results in section 15.6
+
+A later CLKd2 rise was not needed. With 0.1 ns steps the settle deck puts
+the OTA within 0.035 LSB of its final value in the 3 ns before the CLKd2
+rise at every corner. The circuit bench read 0.32 to 0.97 LSB there
+because it took the OTA value where CLKD2 crosses 5 % of VDD,
+interpolated across a 2 ns step whose end already held part of the
+buffer's kick (8 to 15 LSB). A first repair read the OTA where the CLKd2
+delay's own inverter output (ph2_late) crosses half the supply, but the
+same step spanned that edge too and the figure rose to 5 to 6 LSB. The
+bench now samples both OTA outputs every 0.5 ns from 10 to 28 ns after
+the rising CLK edge and takes the last sample that precedes the CLKD2
+crossing by at least the 2 ns step limit, so both time points around it
+lie before the edge. On the ss_hot deck of the full run that gave
+0.070 LSB, with the samples flat within 0.1 mV over the 4 ns before the
+edge.
+
+While the comparator is enabled, its first stage loads the OTA outputs
+through its Miller capacitance and leaves a tail of about 1 LSB at the
+CLKd2 rise with a time constant near 12 ns. That state occurs only during
+calibration, and the row reads the conversions after it.
+
+15.4  Comparator noise and offset
+---------------------------------
+
+The comparator's residual offset is now read with a 10 uV staircase from
+-155 to +155 uV in the model bench, and decision noise is the noise
+bench's estimate (flip-phase .noise at the latch inputs referred back
+through the preamplifier's gain, plus the array's kT/C). At tt the
+flip-phase part is 69 uV, of which the OTA gives 54 uV and the comparator
+44 uV, and 35 uV lies below 1 MHz. The attempts are listed in the
+following table (tt, noise bench, and a comparator transient at mismatch
+seeds 1 to 3 for the offset).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - N0, as landed
+     - 90.4 uV, offset -18, -3 and -9 uV in the seeds
+   * - N1, first-stage band-limit capacitor 200 or 400 fF (was 85 fF)
+     - 82.8 or 76.7 uV, but -38 or -124 uV of offset in seed 1, because
+       the capacitors start PH2 empty while the stage outputs hold the
+       stored offset
+   * - N2, second-stage band-limit capacitor 200 or 400 fF (was 18 fF)
+     - 71.7 or 67.0 uV, offset +69 or +302 uV in seed 1
+   * - N3, input pair 160/0.5 um and wider input switches
+     - 85.6 uV, offset -14 to -3 uV. With 120/0.35 um alone 87.9 uV
+       before the OTA change, kept for its offset and flicker
+   * - With the repaired OTA
+     - 70.3 to 89.8 uV over the corners (74.7 uV at tt)
+
+A single pole in place of the preamplifier's response would need to sit
+near 1.5 MHz for 50 uV, a time constant of about twice PH2, so
+comparator_noise stays on the pending list. The estimate treats the flip
+phase as stationary down to 1 kHz, so it counts in full the low-frequency
+noise that the top plates' and the preamplifier's offset storage in PH1
+largely remove.
+
+15.5  Operating point
+---------------------
+
+Newton iteration on the whole core fails at every corner, and ngspice
+then tries dynamic gmin stepping, true gmin stepping, source stepping and
+a transient start in that order. At ff_cold the settle bench's dynamic
+gmin stepping failed and true gmin stepping reported success on a point
+that is no solution. Every standard-cell output sat near mid-supply, VDD
+delivered 0.49 A and VBN sat at 0.965 V. The bench's held nodes (VCM, the
+top plates and the OTA outputs) hid part of it, and the settle figure of
+0.43 to 0.54 LSB at ff_cold came from it. With the solver options of the
+settle bench (KLU and bypass), true gmin stepping gave such points at
+ss_cold, ss_hot and ff_hot as well (0.5 to 1.1 A). Other tolerances, step
+factors and node sets moved the failure between corners without removing
+it.
+
+The settle and circuit benches now skip gmin and source stepping
+(``gminsteps=0 srcsteps=0``), so a failed Newton iteration goes straight
+to ngspice's transient start, and they hold no node. That gave the true
+point at all five corners (0.83 to 0.86 mA from VDD, VBN 0.75 to 0.82 V,
+VCM 1.05 V) in about 20 CPU seconds. At ff_cold the settle figure is now
+0.12 LSB. The stress bench keeps its held nodes and the default sequence,
+because the transient start left the comparator's tail node at tens of
+volts while its tail was off, and from zero (``noopiter``) did not finish
+at ff_hot within 30 minutes. The loop and noise benches keep the default
+sequence, because the transient start cannot settle their 1 GH DC paths.
+Every one of these benches prints its supply current at the operating
+point, and a row holds it at 5 mA, so a false point fails its bench
+instead of passing into a figure.
+
+The crossing ff_cold_rc_high was run again on commit 3bc7f44 with
+``signoff sim crossings/crossings.toml buffer settle loop startup noise
+--corner ff_cold_rc_high`` (``build/signoff/crossing_fc``). Its settling
+figure is 0.176 LSB (0.43 LSB from the false point before), the buffer's
+nonlinearity 0.060 LSB with 210 mV of sink headroom, the phase margins
+81.7, 91.2 and 79.2 degrees, the common-mode error 0.71 mV and the output
+noise 0.181 LSB. The other crossings were not run again.
+
+15.6  Smaller repairs
+---------------------
+
+The buffer's comment and section 2 now give its sinks an eighth of the
+reference current density. The start-up bench's clock follows its phase
+source's 0.5 ns edges instead of switching in zero time, and gave 0.85 mV
+at tt against 0.80 mV before.
