@@ -94,4 +94,20 @@ cloadn outn 0 2p
 .meas tran error_up   param='abs((p_up-m_up)-(p_upf-m_upf))/lsb_v'
 .meas tran error_down param='abs((p_down-m_down)-(p_downf-m_downf))/lsb_v'
 .meas tran settle_error_lsb param='max(error_up,error_down)'
+
+* OTA against its value at the end of the same period, read where rising
+* CLKD2 leaves 5 % of VDD, before either gate of the CLKd2 switch conducts.
+* The 0.1 ns step limit keeps the buffer's kick out of the interpolation,
+* which the circuit bench's 2 ns steps cannot.
+.meas tran otap_down_rise find v(xdut.otap) when v(xdut.clkd2)='0.05*vdd' rise=1 td=455n
+.meas tran otam_down_rise find v(xdut.otam) when v(xdut.clkd2)='0.05*vdd' rise=1 td=455n
+.meas tran otap_down_end  find v(xdut.otap) at=499.5n
+.meas tran otam_down_end  find v(xdut.otam) at=499.5n
+.meas tran otap_up_rise   find v(xdut.otap) when v(xdut.clkd2)='0.05*vdd' rise=1 td=555n
+.meas tran otam_up_rise   find v(xdut.otam) when v(xdut.clkd2)='0.05*vdd' rise=1 td=555n
+.meas tran otap_up_end    find v(xdut.otap) at=599.5n
+.meas tran otam_up_end    find v(xdut.otam) at=599.5n
+.meas tran ota_error_down param='abs((otap_down_rise-otam_down_rise)-(otap_down_end-otam_down_end))/lsb_v'
+.meas tran ota_error_up   param='abs((otap_up_rise-otam_up_rise)-(otap_up_end-otam_up_end))/lsb_v'
+.meas tran ota_error_lsb  param='max(ota_error_up,ota_error_down)'
 .end
