@@ -1458,12 +1458,16 @@ interpolated across a 2 ns step whose end already held part of the
 buffer's kick (8 to 15 LSB). A first repair read the OTA where the CLKd2
 delay's own inverter output (ph2_late) crosses half the supply, but the
 same step spanned that edge too and the figure rose to 5 to 6 LSB. The
-bench now samples both OTA outputs every 0.5 ns from 10 to 28 ns after
-the rising CLK edge and takes the last sample that precedes the CLKD2
+bench then sampled both OTA outputs every 0.5 ns from 10 to 28 ns after
+the rising CLK edge and took the last sample that precedes the CLKD2
 crossing by at least the 2 ns step limit, so both time points around it
-lie before the edge. On the ss_hot deck of the full run that gave
-0.070 LSB, with the samples flat within 0.1 mV over the 4 ns before the
-edge.
+lie before the edge. That gave 0.07 to 0.50 LSB over the corners and up
+to 0.66 LSB in a mismatch seed, but the samples swing by up to 0.6 mV
+over 4 to 8 ns in the middle of the flip phase at every corner, which is
+integration ripple of the 2 ns trapezoidal steps, not settling. The
+row ota_settled therefore reads the settle bench, whose 0.1 ns Gear steps
+resolve the edge, at the 5 % point of rising CLKD2 after a full-scale step
+in each direction. The circuit bench still prints its sampled figure.
 
 While the comparator is enabled, its first stage loads the OTA outputs
 through its Miller capacitance and leaves a tail of about 1 LSB at the

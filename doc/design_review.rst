@@ -238,11 +238,10 @@ model's gain and the CI time) are not repaired yet and are not listed.
        CLKd2 connected the buffer.
      - Serious
      - About 1.7 times the OTA current (input pair 72 um, 33-unit tail) for
-       a crossover of at least 100 MHz at every corner. The OTA error was
-       read on the CLKD2 edge itself, where a 2 ns step put part of the
-       buffer's kick into the value, so it is now read on the CLKd2
-       delay's own edge, about 0.25 ns earlier.
-     - circuit bench, row ota_settled at every corner, loop bench,
+       a crossover of at least 100 MHz at every corner. The circuit bench
+       read the OTA error across a 2 ns step that ended after the buffer's
+       kick, so the row reads the settle bench's 0.1 ns steps.
+     - settle bench, row ota_settled at every corner, loop bench,
        buffer_settling, power
    * - R22
      - The long nets along the 292 um array carried no wire load, so the
