@@ -172,12 +172,11 @@ The characteristics are listed in the following table at the typical corner
 (tt, 1.8 V, 27 C) and at the worst of the five sign-off corners, which cover
 1.7 to 1.9 V, -20 to 85 C and the kit's slow and fast devices with high and
 low resistors and capacitors. Each figure comes from the CI sign-off run
-(``signoff run signoff/thadrz.toml``) of commit 19cfb10. "Extracted"
+(``signoff run signoff/thadrz.toml``) of commit c4c120c. "Extracted"
 means every analog block as a transistor-level schematic with the
 capacitor array as its extracted layout, "model" the real-number model with
 parameters simulated from those blocks at the same corner, and "routed" the
-logic after the stock OpenROAD flow. One figure, named in its row, comes
-from the ``make model`` run instead.
+logic after the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -191,38 +190,38 @@ from the ``make model`` run instead.
      - Source
    * - Output levels after calibration against the endpoint line
      - at most 1
-     - 0.145
-     - 0.168 (ss_cold)
+     - 0.117
+     - 0.277 (ss_cold)
      - LSB
      - extracted
    * - Differential full scale
      - 0.9 to 1.1
-     - 0.978
-     - 0.977 (ss_hot)
+     - 0.979
+     - 0.978 (ss_hot)
      - V
      - extracted
    * - DNL at the three MSB transitions after calibration
      - at most 0.5
-     - 0.127
-     - 0.200 (ss_cold)
+     - 0.070
+     - 0.265 (ss_hot)
      - LSB
      - extracted
    * - The same, eight mismatch seeds at tt
      - at most 0.5
-     - 0.072 to 0.164
-     - 0.164 (seed 7)
+     - 0.038 to 0.124
+     - 0.124 (seed 7)
      - LSB
      - extracted
    * - The same, array stressed about 1 LSB off at each transition
      - at most 0.5
-     - 0.046
-     - 0.046 (tt)
+     - 0.076
+     - 0.076 (tt)
      - LSB
      - extracted
    * - DNL at the three MSB transitions before calibration
      - printed
-     - 0.157
-     - 0.196
+     - 0.127
+     - 0.177
      - LSB
      - extracted
    * - Calibration time from reset release
@@ -234,7 +233,13 @@ from the ``make model`` run instead.
    * - Buffer error at the falling CLKd2 edge, full-scale step
      - at most 0.5, slow corners
      - not run
-     - 0.219 (ss_hot)
+     - 0.111 (ss_hot)
+     - LSB
+     - extracted
+   * - OTA error when CLKd2 connects the buffer, full-scale step
+     - at most 0.5
+     - 0.052
+     - 0.052 (tt)
      - LSB
      - extracted
    * - Buffer integral nonlinearity
@@ -249,58 +254,94 @@ from the ``make model`` run instead.
      - 158 (ss_cold)
      - mV
      - extracted
+   * - OTA gain, one output at 1.3 V and the other at 0.8 V
+     - at least 50
+     - 56.3
+     - 54.2 (ss_hot)
+     - dB
+     - extracted
+   * - The same, eight mismatch seeds at ss_hot
+     - at least 50
+     - not run
+     - 53.9 (seed 8)
+     - dB
+     - extracted
    * - OTA phase margin, flip phase with the buffer load
      - at least 60
-     - 85.9
-     - 85.9 (ss_hot)
+     - 82.6
+     - 81.8 (ff_hot)
      - deg
      - extracted
    * - OTA phase margin, sample phase
      - at least 60
-     - 90.7
-     - 89.9 (ff_hot)
+     - 90.6
+     - 89.1 (ff_hot)
      - deg
      - extracted
    * - Common-mode loop phase margin
      - at least 60
-     - 76.5
-     - 75.2 (ff_cold)
+     - 80.2
+     - 79.3 (ff_cold)
      - deg
      - extracted
    * - Output common-mode error 2 us after the supply ramp
      - at most 10
-     - 0.80
-     - 3.56 (ff_hot)
+     - 0.85
+     - 4.14 (ss_cold)
      - mV
      - extracted
    * - Power at 10 MS/s after calibration
      - at most 2, tt
-     - 1.23
-     - 1.32 (ff_hot, ``make model``)
+     - 1.66
+     - 1.66 (tt)
      - mW
      - extracted
    * - Integrated output noise, estimate from .noise plus kT/C
      - below 0.3 (stretch)
-     - 0.238
-     - 0.276 (ss_hot)
+     - 0.231
+     - 0.269 (ss_hot)
      - LSB rms
+     - extracted
+   * - Comparator decision noise at the OTA output, estimate from .noise plus kT/C
+     - at most 50 (pending)
+     - 74.7
+     - 89.8 (ff_hot)
+     - uV rms
+     - extracted
+   * - Comparator residual offset, 10 uV staircase
+     - at most 50
+     - below 5
+     - below 5
+     - uV
+     - extracted
+   * - Largest terminal voltage of a switch device
+     - at most 1.98
+     - 1.94
+     - 1.94 (tt)
+     - V
+     - extracted
+   * - Largest terminal voltage of a comparator device
+     - at most 1.98 (pending)
+     - 2.29
+     - 2.45 (ff_hot)
+     - V
      - extracted
    * - SFDR, full-scale tone at 1.199 MHz
      - at least 62
-     - 80.1
-     - 70.6 (ss_hot)
+     - 79.0
+     - 75.6 (ss_hot)
      - dB
      - model
    * - SNDR, the same tone
      - at least 58 (stretch)
-     - 59.6
-     - 58.9 (ss_hot)
+     - 59.8
+     - 59.1 (ss_hot)
      - dB
      - model
    * - Midcode step after calibration, model and transistors
      - agree within 0.25 at tt
-     - -0.002 and 0.127
-     - difference 0.129 (tt)
+     - -0.002 and -0.017
+     - difference 0.015 (tt)
      - LSB
      - model, extracted
    * - Logic bench failures and unknown outputs after reset
@@ -322,10 +363,21 @@ from the ``make model`` run instead.
      - ns
      - routed
 
-The power at ff_hot was printed by the ``make model`` run of the five
-corners, since the row is held at tt only. Noise figures are estimates,
-because ngspice has no periodic noise analysis and its devices are silent in
-a transient.
+The power row is held at tt only, where the figure is 1.66 mW. It is 1.56
+to 1.78 mW over the five corners in the same run. Noise figures are
+estimates, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The comparator's decision noise estimate counts
+in full the low-frequency noise that the PH1 offset storage largely
+removes.
+
+Two figures miss their limits after three recorded attempts each and stay
+on the pending list. The comparator's decision noise estimate is 70 to
+90 uV against 50 uV, mostly the OTA's noise inside the preamplifier band.
+The comparator's latch input devices see up to 2.45 V between terminals
+during full-scale conversions with the comparator enabled, which happen in
+the 20 cycles after reset release, against 1.98 V. Every switch device
+stays below 1.94 V. The comparator offset is resolved to 10 uV, and
+"below 5" means the decision changes between -5 and +5 uV.
 
 The trim step of the drawn array misses its limit of a quarter unit. Its
 largest step is 0.283 units (0.279 at tt) from the extracted layout, after

@@ -1558,3 +1558,26 @@ The buffer's comment and section 2 now give its sinks an eighth of the
 reference current density. The start-up bench's clock follows its phase
 source's 0.5 ns edges instead of switching in zero time, and gave 0.85 mV
 at tt against 0.80 mV before.
+
+15.7  Results, precision and run time
+-------------------------------------
+
+The figures of every row are in the README's results table and the
+datasheet, from the CI run of commit c4c120c. Against the run before the
+repairs, the worst DNL after calibration rose from 0.200 to 0.265 LSB
+(ss_hot) and the function figure from 0.168 to 0.277 LSB (ss_cold), and
+the power at tt from 1.23 to 1.66 mW with the larger OTA. The settling
+figure fell from 0.219 to 0.111 LSB, and every phase margin stays above
+79 degrees.
+
+The tt circuit run of the full sign-off run of commit d18a056, whose
+circuits and levels are those of c4c120c, was repeated with its trims held
+at both step limits (``tools/converge.py --hold-trims``,
+``build/converge_tt_held``). The largest change of a level between the
+2 ns and 0.5 ns step limits is 0.068 LSB (code 127 before calibration),
+and 0.059 LSB after calibration (code 1023), against the plan's aim of
+0.05 LSB. Rerun without held trims, the quarter-step run took trim 7
+instead of 8 on bit 8 of the P half, and the levels before calibration
+moved by at most 0.058 LSB (``build/converge_tt``). A rerun at a quarter
+of the step limit costs 1417 to 1675 CPU seconds, against 779 to 1484 for
+the normal runs on the loaded machine.
