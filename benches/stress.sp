@@ -70,9 +70,7 @@ cloadn outn 0 2p
 *------------------------------------------------------------------------------
 * Measures
 *------------------------------------------------------------------------------
-* Period 0 starts from the .ic values and is left out. A false operating
-* point draws 0.5 to 1 A at the start.
-.meas tran idd_op_ma find par('-i(vdd)*1000') at=0
+* Period 0 starts from the .ic values and is left out.
 .include stress_measures.spi
 
 .end

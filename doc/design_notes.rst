@@ -1539,9 +1539,11 @@ because the transient start left the comparator's tail node at tens of
 volts while its tail was off, and from zero (``noopiter``) did not finish
 at ff_hot within 30 minutes. The loop and noise benches keep the default
 sequence, because the transient start cannot settle their 1 GH DC paths.
-Every one of these benches prints its supply current at the operating
-point, and a row holds it at 5 mA, so a false point fails its bench
-instead of passing into a figure.
+The circuit, settle, loop and noise benches print their supply current at
+the operating point, and a row holds it at 5 mA, so a false point fails
+its bench instead of passing into a figure. The stress bench has no such
+row, because its .control block makes ngspice run its measures a second
+time, where a derived measure fails.
 
 The crossing ff_cold_rc_high was run again on commit 3bc7f44 with
 ``signoff sim crossings/crossings.toml buffer settle loop startup noise

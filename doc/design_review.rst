@@ -282,7 +282,7 @@ model's gain and the CI time) are not repaired yet and are not listed.
        cell output near mid-supply and 0.5 to 1 A from VDD (ff_cold, and
        with other solver options ss_cold, ss_hot and ff_hot). The settle
        and circuit benches skip gmin and source stepping and take ngspice's
-       transient start, with no held node. Each bench prints its supply
+       transient start, with no held node. Most benches print their supply
        current at the operating point, held to 5 mA.
-     - start_current rows of the circuit, settle, stress, loop and noise
-       benches at every corner, the crossing ff_cold_rc_high rerun
+     - start_current rows of the circuit, settle, loop and noise benches
+       at every corner, the crossing ff_cold_rc_high rerun
