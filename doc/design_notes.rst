@@ -1583,3 +1583,19 @@ instead of 8 on bit 8 of the P half, and the levels before calibration
 moved by at most 0.058 LSB (``build/converge_tt``). A rerun at a quarter
 of the step limit costs 1417 to 1675 CPU seconds, against 779 to 1484 for
 the normal runs on the loaded machine.
+
+The whole of CI was run once as CI runs it, on commit c4c120c in a fresh
+clone with a copy of the shared folder and an empty HOME, on 8 cores. It
+took 75.6 minutes of wall time and 342.2 minutes of user and 1.8 minutes
+of system CPU time, against the aims of 30 minutes and 150 CPU minutes.
+The tt quarter-step reruns and the datasheet curves ran beside it for most
+of that time, so its circuit runs took 843 to 1036 CPU seconds each. It
+ended in SIGNOFF FAIL for two reasons, both mended in later commits. The
+stress bench's start-current measure failed in the second measure pass
+that its .control block causes (the measure and its row were removed, and
+the bench then ran at all five corners with ``signoff sim``, giving the
+figures in the README), and the planted fault cmfb_inputs_swapped no
+longer applied to the resized OTA (its patch was rebased, and applied to a
+copy it gave 445 mV at tt against the 10 mV limit). Every other row was
+met or is pending, and the other two faults were caught. CI was not run
+again on the final commit.

@@ -37,7 +37,10 @@ and on the routed logic for the flow's rows. Levels from the circuit bench
 at tt move by at most 0.068 LSB when the run is repeated at a quarter of
 its step limit with the same trims (design notes, section 15.7), a little
 over the plan's aim of 0.05 LSB, which bounds the numerical error of the
-DNL and function figures.
+DNL and function figures. The two stress rows are the exception: that CI
+run stopped on a measure of the stress bench, which was then removed, and
+their figures come from `signoff sim signoff/thadrz.toml stress` at the
+five corners on the same circuits (design notes, section 15.7).
 `signoff/pending` lists every row that is missed.
 
 The rows are listed in the following table. "Schematic" means every block
