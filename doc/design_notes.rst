@@ -587,6 +587,87 @@ seconds. The two runs of nearly the same deck differ by 35 CPU minutes,
 which is the spread that the machine's load gives. Both are over the
 budget.
 
+5.1  Account of the repaired circuit run
+---------------------------------------
+
+The tt circuit run of the repaired circuit was repeated with its final
+trims held and ngspice's accounting (``.option acct``), beside five
+variants of the same deck and its quarter-step rerun on the 8 cores
+(copies of the run deck of ``signoff sim`` at tt, not kept). The run alone took 708 CPU seconds (``signoff sim`` at tt, nothing
+else running). The account is in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Quantity
+     - Value
+   * - Circuit equations
+     - 8768
+   * - Time points
+     - 29,149
+   * - Newton iterations
+     - 157,643
+   * - Analysis time
+     - 627 s
+   * - Device evaluation (load)
+     - 434 s (69 %)
+   * - Matrix factoring
+     - 86 s
+   * - Solving
+     - 25 s
+   * - Truncation error
+     - 20 s
+
+Device evaluation dominates, at 5.4 Newton iterations per time point, and
+the time points are set by the clock and phase edges and the truncation
+error, not by the 2 ns step limit (113 periods at 50 points a period would
+be 5650). The attempts on the tolerances are listed in the following
+table, each with its largest level change against the quarter-step run
+(0.5 ns, 831 CPU seconds) with the same held trims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - CPU (s)
+     - Time points
+     - Largest change (LSB)
+   * - None
+     - 627
+     - 29,149
+     - 0.068
+   * - reltol 2e-3
+     - 432
+     - 16,842
+     - 0.139
+   * - trtol 14
+     - 399
+     - 16,810
+     - 0.101
+   * - itl4 30
+     - 624
+     - 29,149
+     - 0.068
+
+The looser tolerances cut the time points by 42 % and the CPU time by a
+third, but move the levels by twice the plan's aim of 0.05 LSB, so neither
+was kept. The iteration limit changed nothing, so no time point is cut for
+want of Newton convergence. Gear and ``bypass=0``, added to the end of the
+same option line, did not take effect (identical iteration counts), so
+they are not counted as attempts. The run stays over its budget of 6 CPU
+minutes, and run_time stays in the pending list.
+
+Two planted faults were moved to short rows. trims_frozen now fails
+logic_bench, whose bench around the model reads the same RTL (27 failures
+in 1.2 CPU seconds), in place of the stressed whole-circuit run.
+cmfb_inputs_swapped now fails cmfb_phase_margin: with the CMFB inputs
+swapped the common-mode loop rails the outputs, its gain is -63 dB at
+1 kHz at tt, and the loop bench finds no crossover at any of the five
+corners (4.3 CPU minutes for all five, against about 16 for the start-up
+bench).
+
 6  Accuracy of the transient levels
 ===================================
 

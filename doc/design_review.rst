@@ -14,8 +14,9 @@ R18. The built circuit, with every row of the specification met, was
 reviewed again by reading its netlists and running short block decks,
 which gave findings R19 to R31. Each finding is listed in the following
 table with its failing case, severity, fix and the test or run that covers
-it. Findings R24 to R28 (the trim bank, the array's wiring and shield, the
-model's gain and the CI time) are not repaired yet and are not listed.
+it. Findings R24 to R27 (the trim bank, the array's wiring and shield and the
+model's gain) are not repaired yet and are not listed. R28, R36 and R37
+(the CI time and the bench measures) are listed with what is done so far.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +287,28 @@ model's gain and the CI time) are not repaired yet and are not listed.
        current at the operating point, held to 5 mA.
      - start_current rows of the circuit, settle, loop and noise benches
        at every corner, the crossing ff_cold_rc_high rerun
+   * - R28
+     - The planted fault trims_frozen reran the stressed whole-circuit run
+       (about 10 CPU minutes), and one circuit run took 510 to 800 CPU
+       seconds against 6 minutes.
+     - Serious
+     - trims_frozen now fails logic_bench (27 failures in about a second).
+       The circuit run's time is not yet cut (design notes, section 5.1).
+     - the faults check of the CI run; run_time pending
+   * - R36
+     - One CI run costs 296 CPU minutes, twice its budget, and the CMFB
+       fault reran the start-up bench at five corners.
+     - Critical
+     - cmfb_inputs_swapped now fails cmfb_phase_margin on the loop bench.
+       ngspice's account of the tt circuit run is recorded, and looser
+       tolerances that would cut it by a third move levels by 0.10 to
+       0.14 LSB, so they were not kept.
+     - the wall and CPU time of the CI run (design notes, section 5.1);
+       run_time pending
+   * - R37
+     - The stress bench carries 11,279 generated measure lines, and the
+       circuit bench 592 sampled OTA measures for a figure that gates
+       nothing.
+     - Moderate
+     - Not repaired yet.
+     - none yet
