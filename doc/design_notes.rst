@@ -1183,10 +1183,10 @@ listed in the following table.
      - Caught by
    * - cmfb_inputs_swapped
      - CMFB amplifier inputs exchanged, so the common-mode loop is positive
-     - cmfb_startup
+     - cmfb_phase_margin, whose loop bench finds no crossover
    * - trims_frozen
      - Trim outputs of the logic wired to the reset code
-     - dnl_calibrated_stressed
+     - logic_bench, through the bench around the model
    * - capdac_pair_slip
      - One unit of a group drawn on its neighbour's bottom plate
      - LVS of the array
@@ -1200,7 +1200,9 @@ trim away from balance (codes 15 and 0 on bits 8 and 9), and at tt with
 mismatch seed 1 the SFDR fell from 80.1 dB to 55.3 dB. In the CI run of
 commit 19cfb10 the fault gave 54.9 to 55.3 dB at the five corners,
 cmfb_inputs_swapped 424 to 510 mV of common-mode error and trims_frozen
-0.88 LSB of stressed DNL. A follower body tied
+0.88 LSB of stressed DNL, when those two faults were still aimed at the
+start-up and stressed circuit benches (section 5.1 gives their short rows
+now). A follower body tied
 to VSS instead of its source was tried first as this fault, but it only
 moved the SFDR from 79.4 dB to 73.2 dB at tt, which every row still meets,
 so it was not kept as a fault.

@@ -76,7 +76,7 @@ model's gain) are not repaired yet and are not listed. R28, R36 and R37
      - circuit_stressed bench with extra units that start the MSB transitions
        near +1, -1 and -1 LSB, held to 0.5 LSB by the project row
        dnl_calibrated_stressed. The circuit bench prints the trim codes.
-     - dnl_calibrated_stressed, planted fault trims_frozen
+     - dnl_calibrated_stressed; planted fault trims_frozen on logic_bench
    * - R6
      - A 10 CPU-minute circuit run with faults rerun at every corner put CI
        at two to five times its 30-minute aim, and a DNL row with samples
