@@ -668,6 +668,18 @@ swapped the common-mode loop rails the outputs, its gain is -63 dB at
 corners (4.3 CPU minutes for all five, against about 16 for the start-up
 bench).
 
+The whole of CI was run once as CI runs it on commit 85de92b, in a fresh
+clone with a copy of the shared folder and an empty HOME, on 8 cores with
+nothing else running. It exited 0 in 43.3 minutes of wall time (2596 s)
+and took 238.4 minutes of user and 1.8 minutes of system CPU time, against
+the aims of 30 minutes and 150 CPU minutes. thadrz and capdac both ended
+SIGNOFF OPEN on the rows of the pending list alone, and every planted
+fault was caught (the thadrz faults phase took 549 s of wall time). Its
+14 circuit runs took 526 to 769 CPU seconds each (tt 621, the stressed run
+657, the eight seeds 572 to 769). Against the 296 CPU minutes of e3737a7
+the two moved faults saved about 56 CPU minutes. The circuit runs, about
+150 CPU minutes together, are still the budget's whole size.
+
 6  Accuracy of the transient levels
 ===================================
 
