@@ -46,7 +46,7 @@ $(MODEL): model/run_model.sv model/thadrz_model.sv $(RTL)
 #-------------------------------------------------------------------------------
 # Generated netlists
 #-------------------------------------------------------------------------------
-benches: benches/circuit_common.spi benches/buffer_curve.spi benches/stress_measures.spi circuit/capdac.spice
+benches: benches/circuit_common.spi benches/buffer_curve.spi circuit/capdac.spice
 
 circuit/capdac.spice: circuit/gen_capdac.py
 	$(PYTHON) circuit/gen_capdac.py
@@ -56,9 +56,6 @@ benches/circuit_common.spi: benches/make_circuit_bench.py
 
 benches/buffer_curve.spi: benches/make_buffer_bench.py
 	$(PYTHON) benches/make_buffer_bench.py
-
-benches/stress_measures.spi: benches/make_stress_bench.py benches/stress.sp $(wildcard circuit/*.spice)
-	$(PYTHON) benches/make_stress_bench.py
 
 #-------------------------------------------------------------------------------
 # Capacitor array layout

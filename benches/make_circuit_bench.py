@@ -11,30 +11,36 @@ WARMUP = 2
 RELEASE_PERIOD = WARMUP
 IDLE_CYCLES = 20
 CALIBRATION_PERIODS = 94
-FIRST_BLOCK = RELEASE_PERIOD + IDLE_CYCLES - 2 * len(MEASURED)
-SECOND_BLOCK = RELEASE_PERIOD + CALIBRATION_PERIODS
-STOP = SECOND_BLOCK + 2 * len(MEASURED) + 1
 TRIMS = [f"{half}{bit}_{index}" for half in "PN" for bit in (7, 8, 9) for index in range(4)]
 
-# OTA samples after the rising CLK edge, read 0.5 ns apart from 10 to 28 ns
-OTA_FIRST_NS = 10
-OTA_SPACING_NS = 0.5
-OTA_SAMPLES = 37
+# Each measured code follows a full-scale code of the other sign. Codes 0
+# and 1023 serve as each other's lead-in, so a block takes 14 periods.
+BLOCK = [1023, 0, 1023, 127, 1023, 128, 1023, 255, 1023, 256, 1023, 511, 0, 512]
+FIRST_BLOCK = RELEASE_PERIOD + IDLE_CYCLES - len(BLOCK)
+SECOND_BLOCK = RELEASE_PERIOD + CALIBRATION_PERIODS
+STOP = SECOND_BLOCK + len(BLOCK)
 
 
 def sequence():
-    """Codes by period; each measured code follows a full-scale code of the other sign.
+    """Codes by period.
 
     The first block ends with the logic's idle cycles after reset release,
     where the trims still sit at mid-code, and the second one follows
     calibration.
     """
-    block = []
-    for code in MEASURED:
-        block += [0 if code >= 512 else 1023, code]
-    codes = [512] * FIRST_BLOCK + block + [512] * (SECOND_BLOCK - FIRST_BLOCK - len(block)) + block + [512]
+    codes = [512] * FIRST_BLOCK + BLOCK + [512] * (SECOND_BLOCK - FIRST_BLOCK - len(BLOCK)) + BLOCK
     assert len(codes) == STOP
     return codes
+
+
+def measured_periods(first):
+    """Period of each measured code in a block that starts at period first."""
+    periods = {}
+    for offset, (lead, code) in enumerate(zip(BLOCK, BLOCK[1:]), start=1):
+        if code in MEASURED and lead == (0 if code >= 512 else 1023):
+            periods.setdefault(code, first + offset)
+    assert sorted(periods) == sorted(MEASURED)
+    return periods
 
 
 def data_sources(codes):
@@ -55,19 +61,15 @@ def data_sources(codes):
 def conversion_measures(codes):
     lines = []
     for block, first in (("pre", FIRST_BLOCK), ("cal", SECOND_BLOCK)):
-        for number, code in enumerate(MEASURED):
-            period = first + 2 * number + 1
+        for code, period in measured_periods(first).items():
             assert codes[period] == code
-            delay = f"td={period * PERIOD_NS + 55}n"
             before = f"at={(period + 1) * PERIOD_NS - 0.5}n"
             lines.append(f".meas tran {block}_p{code} find v(outp) {before}")
             lines.append(f".meas tran {block}_m{code} find v(outn) {before}")
             if block == "cal":
-                lines.append(f".meas tran clkd2_rise{code} when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 {delay}")
+                clkd2 = f"when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td={period * PERIOD_NS + 55}n"
                 for side, node in (("p", "otap"), ("m", "otam")):
-                    for index in range(OTA_SAMPLES):
-                        at_ps = round(1000 * (period * PERIOD_NS + PERIOD_NS / 2 + OTA_FIRST_NS + index * OTA_SPACING_NS))
-                        lines.append(f".meas tran ota_{side}{code}_at{at_ps} find v(xdut.xcore.{node}) at={at_ps}p")
+                    lines.append(f".meas tran ota_{side}{code} find v(xdut.xcore.{node}) {clkd2}")
                     lines.append(f".meas tran ota_fall_{side}{code} find v(xdut.xcore.{node}) {before}")
     return lines
 
@@ -75,7 +77,7 @@ def conversion_measures(codes):
 def main():
     codes = sequence()
     stop = STOP * PERIOD_NS
-    window = (f"from={SECOND_BLOCK * PERIOD_NS}n", f"to={(STOP - 1) * PERIOD_NS}n")
+    window = (f"from={SECOND_BLOCK * PERIOD_NS}n", f"to={stop}n")
     out = [
         "*------------------------------------------------------------------------------",
         "* circuit_common.spi  Whole-circuit stimulus and measures (generated)",
@@ -142,10 +144,9 @@ def main():
         "",
         "* Levels 0.5 ns before CLK falls and starts the falling CLKd2 edge; the",
         "* clock edge itself moves the outputs by up to 2 mV before CLKd2 falls.",
-        "* The OTA outputs are sampled every 0.5 ns in the flip phase, and the",
-        "* figures take the last sample at least one step limit before CLKD2",
-        "* leaves 5 % of VDD. A value read at the edge itself is interpolated",
-        "* across a step that can end after the buffer's kick.",
+        "* The OTA outputs are read as on the settle bench, where CLKd2 leaves",
+        "* 5 % of VDD. The 2 ns trapezoidal steps leave up to about 1 LSB of",
+        "* ripple on them, so their figure is printed only.",
         *conversion_measures(codes),
         "",
         "* Supply and reference currents after calibration",

@@ -3,18 +3,12 @@
 #-------------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 from measure import linearity, ngspice_log
 
 MEASURED = (0, 1023, 127, 128, 255, 256, 511, 512)
-TRIM_WEIGHTS = (0.25, 0.5, 1.0, 2.0)
-
-# The bench's step limit. A sample this far before the CLKd2 edge is
-# interpolated between time points that both precede the edge.
-STEP_LIMIT_S = 2e-9
 
 
 def levels(values, block):
@@ -23,18 +17,6 @@ def levels(values, block):
         plus, minus = ngspice_log.need(values, f"{block}_p{code}", f"{block}_m{code}")
         result[code] = plus - minus
     return result
-
-
-def ota_before_clkd2(values, code, side):
-    """The last OTA sample at least one step limit before CLKD2 rises."""
-    (crossing,) = ngspice_log.need(values, f"clkd2_rise{code}")
-    pattern = re.compile(rf"ota_{side}{code}_at(\d+)$")
-    samples = sorted((int(match[1]) * 1e-12, value) for name, value in values.items()
-                     if (match := pattern.match(name)))
-    early = [value for time, value in samples if time <= crossing - STEP_LIMIT_S]
-    if not early:
-        raise ngspice_log.LogError(f"no OTA sample of code {code} precedes the CLKd2 rise by {STEP_LIMIT_S * 1e9:g} ns")
-    return early[-1]
 
 
 def trim_code(values, half, bit, vdd):
@@ -63,8 +45,8 @@ def main():
 
     ota_error = []
     for code in MEASURED:
-        rise_p, rise_m = ota_before_clkd2(values, code, "p"), ota_before_clkd2(values, code, "m")
-        fall_p, fall_m = ngspice_log.need(values, f"ota_fall_p{code}", f"ota_fall_m{code}")
+        rise_p, rise_m, fall_p, fall_m = ngspice_log.need(
+            values, f"ota_p{code}", f"ota_m{code}", f"ota_fall_p{code}", f"ota_fall_m{code}")
         ota_error.append(((rise_p - rise_m) - (fall_p - fall_m)) / step)
 
     i_vdd, i_bias, i_vrefp, i_vrefn = ngspice_log.need(values, "i_vdd", "i_bias", "i_vrefp", "i_vrefn")
@@ -79,7 +61,6 @@ def main():
         "dnl_cal_lsb": max(abs(value) for value in dnl_after.values()),
         "midcode_step_lsb": dnl_after[512],
         "ota_error_lsb": linearity.worst(ota_error),
-        "ota_error_abs_lsb": abs(linearity.worst(ota_error)),
         "supply_mw": supply_mw,
         "reference_mw": reference_mw,
         "power_mw": supply_mw + reference_mw,

@@ -68,9 +68,16 @@ cloadn outn 0 2p
 .tran 0.1n 600n
 
 *------------------------------------------------------------------------------
-* Measures
+* Output
 *------------------------------------------------------------------------------
-* Period 0 starts from the .ic values and is left out.
-.include stress_measures.spi
+* Every node voltage goes to stress.raw, where benches/post_stress.py finds
+* the largest terminal voltages of the devices.
+.save all
+
+.control
+set noaskquit
+run
+write stress.raw
+.endc
 
 .end

@@ -172,7 +172,7 @@ The characteristics are listed in the following table at the typical corner
 (tt, 1.8 V, 27 C) and at the worst of the five sign-off corners, which cover
 1.7 to 1.9 V, -20 to 85 C and the kit's slow and fast devices with high and
 low resistors and capacitors. Each figure comes from the CI sign-off run
-(``signoff run signoff/thadrz.toml``) of commit c4c120c. "Extracted"
+(``signoff run signoff/thadrz.toml``) of commit 15691e7. "Extracted"
 means every analog block as a transistor-level schematic with the
 capacitor array as its extracted layout, "model" the real-number model with
 parameters simulated from those blocks at the same corner, and "routed" the
@@ -190,8 +190,8 @@ logic after the stock OpenROAD flow.
      - Source
    * - Output levels after calibration against the endpoint line
      - at most 1
-     - 0.117
-     - 0.277 (ss_cold)
+     - 0.100
+     - 0.268 (ss_cold)
      - LSB
      - extracted
    * - Differential full scale
@@ -202,26 +202,26 @@ logic after the stock OpenROAD flow.
      - extracted
    * - DNL at the three MSB transitions after calibration
      - at most 0.5
-     - 0.070
-     - 0.265 (ss_hot)
+     - 0.080
+     - 0.275 (ss_hot)
      - LSB
      - extracted
    * - The same, eight mismatch seeds at tt
      - at most 0.5
-     - 0.038 to 0.124
-     - 0.124 (seed 7)
+     - 0.050 to 0.199
+     - 0.199 (seed 1)
      - LSB
      - extracted
    * - The same, array stressed about 1 LSB off at each transition
      - at most 0.5
-     - 0.076
-     - 0.076 (tt)
+     - 0.152
+     - 0.152 (tt)
      - LSB
      - extracted
    * - DNL at the three MSB transitions before calibration
      - printed
-     - 0.127
-     - 0.177
+     - 0.166
+     - 0.188 (ff_cold)
      - LSB
      - extracted
    * - Calibration time from reset release
@@ -292,8 +292,8 @@ logic after the stock OpenROAD flow.
      - extracted
    * - Power at 10 MS/s after calibration
      - at most 2, tt
-     - 1.66
-     - 1.66 (tt)
+     - 1.67
+     - 1.67 (tt)
      - mW
      - extracted
    * - Integrated output noise, estimate from .noise plus kT/C
@@ -340,8 +340,8 @@ logic after the stock OpenROAD flow.
      - model
    * - Midcode step after calibration, model and transistors
      - agree within 0.25 at tt
-     - -0.002 and -0.017
-     - difference 0.015 (tt)
+     - -0.002 and 0.002
+     - difference 0.005 (tt)
      - LSB
      - model, extracted
    * - Logic bench failures and unknown outputs after reset
@@ -363,8 +363,8 @@ logic after the stock OpenROAD flow.
      - ns
      - routed
 
-The power row is held at tt only, where the figure is 1.66 mW. It is 1.56
-to 1.78 mW over the five corners in the same run. Noise figures are
+The power row is held at tt only, where the figure is 1.67 mW. It is 1.56
+to 1.79 mW over the five corners in the same run. Noise figures are
 estimates, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The comparator's decision noise estimate counts
 in full the low-frequency noise that the PH1 offset storage largely
@@ -389,7 +389,8 @@ the DNL figures above include.
 =================
 
 The curves below are drawn by ``tools/datasheet_plots.py`` (``make
-datasheet``) from the same sign-off run. The INL and DNL after calibration
+datasheet``) from the sign-off run of commit c4c120c, whose model and
+settle benches are those of 15691e7. The INL and DNL after calibration
 and the output spectrum come from the model at tt with mismatch and noise
 seed 1. The settling curve comes from the settle bench's own deck at ss_hot,
 rerun with its waveforms written out, on transistors with the extracted

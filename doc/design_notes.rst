@@ -499,102 +499,45 @@ does not move, because the bit totals are unchanged.
 5  Run time of the whole circuit
 ================================
 
-The circuit bench simulates 113 clock periods: two under reset, the
-first conversions of the eight codes in the logic's idle cycles after
-reset release, 72 cycles of calibration and the eight codes again. The
-design attempts on its CPU time at tt are listed in the following table.
-Each figure is ngspice's analysis time of one run (schematic, extracted
-array from the fourth row on), with other runs sharing the machine.
+The circuit bench simulates 110 clock periods: two under reset, the first
+conversions of the eight measured codes in the logic's idle cycles after
+reset release, the calibration and the eight codes again. Each measured
+code follows a full-scale code of the other sign, and codes 0 and 1023 lead
+into each other, so a block of conversions takes 14 periods. The deck uses
+the trapezoidal rule with a 2 ns step limit, vntol 10 uV and abstol 0.1 nA,
+and saves only the measured nodes. One run costs 600 to 900 CPU seconds,
+depending on the machine's load, against the budget of 6 CPU minutes.
+
+5.1  Account of a run
+---------------------
+
+The tt run was repeated with its final trims held and ngspice's accounting
+(``.option acct``), on a copy of the run deck of ``signoff sim`` at tt with
+113 periods, with six other runs on the 8 cores. The circuit holds the
+devices in the following table, counted in the flattened deck.
 
 .. list-table::
    :header-rows: 1
-   :widths: 55 20 25
+   :widths: 55 15
 
-   * - Change
-     - CPU (s)
-     - Run
-   * - First cut, kit junction cards on the buffer wells, 130 periods
-     - 1318 to 1640
-     - CI run of commit 2478132, design review
-   * - Well junctions as capacitances
-     - 887
-     - ``build/signoff/base_tt``
-   * - First conversions moved into the idle cycles, 113 periods
-     - 784
-     - ``build/signoff/lead_tt1``
-   * - Trapezoidal rule, 2 ns step limit (was Gear at 1 ns), vntol 10 uV,
-       abstol 0.1 nA, and only the measured nodes saved
-     - 416
-     - ``build/signoff/lead_tt2``
-   * - 4 ns step limit (not kept)
-     - 393
-     - copy of that deck
-   * - chgtol 1e-13, reltol 2e-3 or trtol 14 (not kept)
-     - 287 to 350
-     - copies of that deck
+   * - Devices
+     - Count
+   * - Kit MOSFETs of the analog blocks (switches 222, comparator 65,
+       OTA 20, buffer 16, bias 8)
+     - 331
+   * - MOSFETs inside standard cells (switch drivers 592, clock generator
+       276, buffers between the logic and the core 256, comparator 120)
+     - 1244
+   * - MIM instances (extracted array 2380, other blocks 18)
+     - 2398
+   * - Other capacitors (563 extracted from the array)
+     - 643
+   * - Poly resistors
+     - 12
+   * - XSPICE instances (the two logic co-simulations and their bridges)
+     - 4
 
-Saving only the measured nodes changed nothing measurable. In a 1.8 us
-part of the run, the trapezoidal rule took 108 s against 140 s for Gear at
-the same 1 ns limit, with 4832 time points against 7809, and vntol and
-abstol took the 2 ns run from 87 s to 64 s. The looser charge, relative or
-truncation tolerances moved the first-block levels by 0.06 to 0.14 LSB
-against the quarter-step run, so they were not kept. The CPU time of a
-run depends on the load of the machine: with eight runs sharing the 8 cores a circuit
-run takes 410 to 500 CPU seconds, and the final ``make typ`` run took 553
-seconds beside the crossings and two other circuit runs. The budget of 6
-CPU minutes is still missed and stays in the pending list.
-
-One CI run holds 15 circuit runs (five corners, eight seeds at tt, the
-stressed array and the planted fault trims_frozen) and the shorter
-benches. The whole of CI, run as CI runs it on commit 0a011f5 in a fresh
-clone with an empty HOME on 8 cores, took 36.8 minutes of wall time and
-171.3 minutes of user and 1.0 minute of system CPU time, against the budget
-of 150 CPU minutes. Its circuit runs took 567 to 636 CPU seconds each,
-because two to four runs of other work shared the machine. The start-up
-bench and the planted fault cmfb_inputs_swapped, which reruns it at every
-corner, took about 27 CPU minutes together. The trapezoidal rule at 2 ns
-would cut that to about 10 minutes, but it moved the start-up figure from
-1.9 mV (Gear, 0.25 ns) to 3.1 mV, so the bench keeps Gear at 1 ns (2.3 mV).
-The whole of CI was run once more the same way on commit b0f2d53, whose
-circuits and benches differ from 0a011f5 in one comment, with nothing else
-running on the machine. It passed in 37.7 minutes of wall time and took
-189.0 minutes of user and 1.1 minutes of system CPU time, with circuit runs
-of 510 to 678 CPU seconds. With eight runs at once on the 8 cores each run
-costs 25 to 60 % more CPU time than the 416 s of a run beside two or three
-others, so the figure depends on the machine's load as much as on the
-deck. The budget is missed and stays in the pending list with the circuit
-run's.
-
-The whole of CI was run again on commit 19cfb10, which adds the model,
-logic and flow benches and the planted fault comparator_sense_swapped, the
-same way on 8 cores with nothing else of this work running. It passed in 46.1 minutes of wall time (2769 s) and
-took 247.1 minutes of user and 1.8 minutes of system CPU time. Its 13
-circuit runs took 700 to 828 CPU seconds each, more than in the earlier
-runs, because the model, flow and block benches now share the cores with
-them. The model bench runs ten times (five corners and the planted fault at
-five corners) at 74 to 89 CPU seconds each, and the flow once at about 165
-CPU seconds. The budget of 150 CPU minutes is missed by two thirds, and
-stays in the pending list. At 248.9 CPU minutes, a 2-core machine would
-need about 125 minutes of wall time if the CPU time stayed the same, which
-is over the 120 minutes of CI, although runs that share two cores rather
-than eight cost less CPU each. A 2-core machine was not tried.
-
-The whole of CI was run once more the same way on commit 3d1ad39, which
-changes only documents, the start-up tool and make targets outside CI. It
-passed in 38.6 minutes of wall time (2319 s) and took 212.7 minutes of user
-and 1.6 minutes of system CPU time, with circuit runs of 567 to 773 CPU
-seconds. The two runs of nearly the same deck differ by 35 CPU minutes,
-which is the spread that the machine's load gives. Both are over the
-budget.
-
-5.1  Account of the repaired circuit run
----------------------------------------
-
-The tt circuit run of the repaired circuit was repeated with its final
-trims held and ngspice's accounting (``.option acct``), beside five
-variants of the same deck and its quarter-step rerun on the 8 cores
-(copies of the run deck of ``signoff sim`` at tt, not kept). The run alone took 708 CPU seconds (``signoff sim`` at tt, nothing
-else running). The account is in the following table.
+ngspice's account of the same run is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -604,8 +547,8 @@ else running). The account is in the following table.
      - Value
    * - Circuit equations
      - 8768
-   * - Time points
-     - 29,149
+   * - Time points (rejected)
+     - 29,149 (6436)
    * - Newton iterations
      - 157,643
    * - Analysis time
@@ -619,66 +562,143 @@ else running). The account is in the following table.
    * - Truncation error
      - 20 s
 
-Device evaluation dominates, at 5.4 Newton iterations per time point, and
-the time points are set by the clock and phase edges and the truncation
-error, not by the 2 ns step limit (113 periods at 50 points a period would
-be 5650). The attempts on the tolerances are listed in the following
-table, each with its largest level change against the quarter-step run
-(0.5 ns, 831 CPU seconds) with the same held trims.
+Device evaluation dominates, at 5.4 Newton iterations a time point, and
+four of every five MOSFETs sit in standard cells that switch a few times a
+period. The time points are set by the clock and phase edges and the
+truncation error, not by the step limit (113 periods at 50 points a period
+would be 5650). Without touching the circuit, the cuts are therefore the
+tolerances and the integration method, which set the points, and periods
+that the measured codes do not need. Evaluating the standard cells less
+often would need the cells between the logic and the core modelled above
+the transistor level, which changes the circuit and is not done here.
+
+5.2  Attempts
+-------------
+
+Each attempt is a copy of the tt run deck with the run's final trims held,
+compared with a quarter-step rerun (0.5 ns) by the largest change of any
+level of both blocks. The attempts ran in three groups beside five to
+seven other runs, and the machine ran up to half again slower per
+iteration in the later groups, so the Newton iterations compare better
+than the CPU times. The attempts are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 12 14 16 22
 
    * - Change
      - CPU (s)
      - Time points
+     - Newton iterations
      - Largest change (LSB)
-   * - None
+   * - None, 113 periods (first group)
      - 627
      - 29,149
+     - 157,643
      - 0.068
    * - reltol 2e-3
      - 432
      - 16,842
+     - 103,655
      - 0.139
    * - trtol 14
      - 399
      - 16,810
+     - 104,739
      - 0.101
    * - itl4 30
      - 624
      - 29,149
+     - 157,643
      - 0.068
+   * - Gear (second group)
+     - 1331
+     - 52,380
+     - 252,932
+     - 0.068
+   * - trtol 3.5
+     - 1196
+     - 49,999
+     - 229,961
+     - 0.069
+   * - abstol 1 nA
+     - 794
+     - 29,264
+     - 158,720
+     - 0.059
+   * - reltol 5e-4 with trtol 14
+     - 814
+     - 29,043
+     - 158,806
+     - 0.068
+   * - 1 ns step limit with trtol 14 (third group)
+     - 711
+     - 21,459
+     - 118,450
+     - 0.117
+   * - Blocks of 14 periods, 110 in all (kept)
+     - 887
+     - 28,469
+     - 153,956
+     - 0.091
 
-The looser tolerances cut the time points by 42 % and the CPU time by a
-third, but move the levels by twice the plan's aim of 0.05 LSB, so neither
-was kept. The iteration limit changed nothing, so no time point is cut for
-want of Newton convergence. Gear and ``bypass=0``, added to the end of the
-same option line, did not take effect (identical iteration counts), so
-they are not counted as attempts. The run stays over its budget of 6 CPU
-minutes, and run_time stays in the pending list.
+Every attempt at the 2 ns step limit leaves the level of code 1023 after
+calibration 0.06 LSB above the quarter-step run, whatever the method or
+tolerances, and the tighter ones double the time without removing it. The
+looser ones cut the iterations by a third but add up to 0.14 LSB of
+scatter. The two quarter-step runs of the 113- and 110-period decks, which
+convert the same codes after the same full-scale codes with the same trims,
+differ by up to 0.070 LSB, and the two normal runs by 0.069 LSB. The levels
+are therefore reproducible only to about 0.07 LSB at ngspice's default
+relative tolerance, whatever the step limit, and the converge aim of
+0.05 LSB needs a tighter tolerance, which adds time points, while the
+budget needs fewer. The shorter blocks, which only drop periods, are kept
+for 2.3 % fewer iterations. Run side by side with nothing else on the
+machine, the 110-period deck took 707 CPU seconds and the 113-period deck
+740, the same deck that took 627 seconds in the first group. run_time
+stays in the pending list with these figures.
 
-Two planted faults were moved to short rows. trims_frozen now fails
-logic_bench, whose bench around the model reads the same RTL (27 failures
-in 1.2 CPU seconds), in place of the stressed whole-circuit run.
-cmfb_inputs_swapped now fails cmfb_phase_margin: with the CMFB inputs
-swapped the common-mode loop rails the outputs, its gain is -63 dB at
-1 kHz at tt, and the loop bench finds no crossover at any of the five
-corners (4.3 CPU minutes for all five, against about 16 for the start-up
-bench).
+5.3  CI run
+-----------
 
-The whole of CI was run once as CI runs it on commit 85de92b, in a fresh
+The whole of CI was run once as CI runs it on commit 15691e7, in a fresh
 clone with a copy of the shared folder and an empty HOME, on 8 cores with
-nothing else running. It exited 0 in 43.3 minutes of wall time (2596 s)
-and took 238.4 minutes of user and 1.8 minutes of system CPU time, against
+nothing else running. It exited 0 in 58.5 minutes of wall time (3509 s)
+and took 344.3 minutes of user and 2.3 minutes of system CPU time, against
 the aims of 30 minutes and 150 CPU minutes. thadrz and capdac both ended
-SIGNOFF OPEN on the rows of the pending list alone, and every planted
-fault was caught (the thadrz faults phase took 549 s of wall time). Its
-14 circuit runs took 526 to 769 CPU seconds each (tt 621, the stressed run
-657, the eight seeds 572 to 769). Against the 296 CPU minutes of e3737a7
-the two moved faults saved about 56 CPU minutes. The circuit runs, about
-150 CPU minutes together, are still the budget's whole size.
+SIGNOFF OPEN on the rows of the pending list alone, every row met before
+was met, and every planted fault was caught (the thadrz faults phase took
+555 s). Its 14 circuit runs took 845 to 1150 CPU seconds each (tt 1109,
+the five corners 1010 to 1128, the eight seeds 892 to 1150, the stressed
+run 845), 237 CPU minutes together, and the start-up and settle benches 21
+and 22 CPU minutes.
+
+The whole of CI was run once more the same way on commit 060e6f0, which
+changes from 15691e7 only documents, a comment of the circuit deck and the
+raw-file reader of the stress post script. It exited 0 in 48.7 minutes of
+wall time (2924 s) and took 285.7 minutes of user and 2.2 minutes of
+system CPU time, 287.9 in all, against 30 minutes on 8 cores and 150 CPU
+minutes. Every figure and verdict equals the run of 15691e7, and every
+planted fault was caught (thadrz faults phase 512 s). Its 14 circuit runs
+took 658 to 936 CPU seconds each (194 CPU minutes together), and the
+start-up and settle benches 16 and 17 CPU minutes. On a 2-core machine
+the same CPU time would need about 144 minutes, over the 120 minutes of CI.
+
+The run of commit 85de92b, whose circuit deck differs only by the two
+periods and the OTA measures, took 43.3 minutes and 240 CPU minutes the
+same way, with circuit runs of 526 to 769 CPU seconds. The machine ran
+slower later in the day, as the held-trim runs of section 5.2 show, so
+the two totals measure the machine as much as the change. Even at
+6 minutes a circuit run, the whole would take about 170 CPU minutes at
+the earlier speed, because the start-up, settle and model benches and the
+faults add about 90.
+
+The circuit bench's printed OTA reading at the CLKd2 edge was -0.96 to
+0.73 LSB over the five corners in this run, against 0.022 to 0.052 LSB
+from the settle bench at 0.1 ns steps. The difference comes from the
+2 ns trapezoidal steps, whose ripple on the OTA outputs reached 0.5 LSB
+within 2 ns of the edge at tt in the earlier sampled measures, and the
+reading gates nothing.
 
 6  Accuracy of the transient levels
 ===================================
@@ -1213,8 +1233,12 @@ mismatch seed 1 the SFDR fell from 80.1 dB to 55.3 dB. In the CI run of
 commit 19cfb10 the fault gave 54.9 to 55.3 dB at the five corners,
 cmfb_inputs_swapped 424 to 510 mV of common-mode error and trims_frozen
 0.88 LSB of stressed DNL, when those two faults were still aimed at the
-start-up and stressed circuit benches (section 5.1 gives their short rows
-now). A follower body tied
+start-up and stressed circuit benches. With the CMFB inputs swapped the
+common-mode loop rails the outputs, its gain is -63 dB at 1 kHz at tt, and
+the loop bench finds no crossover at any of the five corners (4.3 CPU
+minutes for all five, against about 16 for the start-up bench). Frozen
+trims gave 27 failures of the logic bench in 1.2 CPU seconds, against
+about 10 CPU minutes for the stressed circuit run. A follower body tied
 to VSS instead of its source was tried first as this fault, but it only
 moved the SFDR from 79.4 dB to 73.2 dB at tt, which every row still meets,
 so it was not kept as a fault.
@@ -1452,12 +1476,13 @@ CLKd2 rise (``wire_loop``, ``wire_circ``).
 The enable gate of each trim now sits between its bottom plate and its
 flip device, so the flip device's channel is at the OTA output whether the
 trim is enabled or not, as for every other flip switch. The stress bench
-(``benches/stress.sp``, measures written by ``benches/make_stress_bench.py``)
-runs the core for six periods of alternating full-scale codes, with every
-trim seen enabled and disabled and the comparator enabled for half the
-run, and prints the largest gate-to-source, gate-to-drain and
-drain-to-source voltage of every device of the switches and the comparator
-after the first period. The other blocks were measured once the same way
+(``benches/stress.sp``) runs the core for six periods of alternating
+full-scale codes, with every trim seen enabled and disabled and the
+comparator enabled for half the run, and writes every node voltage to a
+raw file. Its post script (``benches/post_stress.py``) finds each device's
+terminals in the block netlists and prints the largest gate-to-source,
+gate-to-drain and drain-to-source voltage of the switches and the
+comparator after the first period, with the worst device. The other blocks were measured once the same way
 and stay below VDD (bias 1.29 V, OTA 1.62 V, buffer 1.70 V). The attempts
 are listed in the following table.
 

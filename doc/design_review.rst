@@ -293,22 +293,29 @@ model's gain) are not repaired yet and are not listed. R28, R36 and R37
        seconds against 6 minutes.
      - Serious
      - trims_frozen now fails logic_bench (27 failures in about a second).
-       The circuit run's time is not yet cut (design notes, section 5.1).
+       Shorter blocks of conversions cut the circuit run's Newton
+       iterations by 2.3 %, and the run is still over its budget (design
+       notes, section 5).
      - the faults check of the CI run; run_time pending
    * - R36
      - One CI run costs 296 CPU minutes, twice its budget, and the CMFB
        fault reran the start-up bench at five corners.
      - Critical
      - cmfb_inputs_swapped now fails cmfb_phase_margin on the loop bench.
-       ngspice's account of the tt circuit run is recorded, and looser
+       ngspice's account of the tt circuit run is recorded. Looser
        tolerances that would cut it by a third move levels by 0.10 to
-       0.14 LSB, so they were not kept.
-     - the wall and CPU time of the CI run (design notes, section 5.1);
+       0.14 LSB, so they were not kept, and every deck at the 2 ns step
+       limit leaves one level 0.06 LSB from the quarter-step run.
+     - the wall and CPU time of the CI run (design notes, section 5.3);
        run_time pending
    * - R37
      - The stress bench carries 11,279 generated measure lines, and the
        circuit bench 592 sampled OTA measures for a figure that gates
        nothing.
      - Moderate
-     - Not repaired yet.
-     - none yet
+     - The stress bench writes its node voltages to a raw file, and a post
+       script of under 200 lines finds each device's terminals in the
+       netlists and prints the same figures (equal to six digits at tt).
+       The circuit bench reads the OTA outputs once a code, at the CLKd2
+       edge as the settle bench does, 32 measures in place of 592.
+     - the stress and circuit benches at every corner in the CI run

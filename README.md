@@ -30,17 +30,17 @@ against the lower array with an auto-zeroed comparator.
 The table lists every row of the specification with its figure at the
 typical corner (tt, 1.8 V, 27 C) and at its worst corner. All figures
 come from the CI sign-off run (`signoff run` on each configuration) of
-commit c4c120c, whose circuits, logic, model and benches later commits do
-not change, on transistor-level schematics with the capacitor array
+commit 15691e7, on transistor-level schematics with the capacitor array
 drawn and extracted, through the real-number model where the row says so,
-and on the routed logic for the flow's rows. Levels from the circuit bench
-at tt move by at most 0.068 LSB when the run is repeated at a quarter of
-its step limit with the same trims (design notes, section 15.7), a little
-over the plan's aim of 0.05 LSB, which bounds the numerical error of the
-DNL and function figures. The two stress rows are the exception: that CI
-run stopped on a measure of the stress bench, which was then removed, and
-their figures come from `signoff sim signoff/thadrz.toml stress` at the
-five corners on the same circuits (design notes, section 15.7).
+and on the routed logic for the flow's rows. Two tt circuit runs of the
+same conversions at a quarter of the step limit with the same trims differ
+by up to 0.070 LSB, and a normal run moves by up to 0.091 LSB against its
+quarter-step rerun (design notes, section 5.2), a little over the plan's
+aim of 0.05 LSB, which bounds the numerical error of the DNL and function
+figures. Calibration decides on signals of about 0.1 mV, so a decision
+can flip with that error. With the first conversions moved by two periods,
+mismatch seed 1 took trim 9 in place of 8 on bit 9 of the P half, and its
+DNL after calibration went from 0.087 to 0.199 LSB.
 `signoff/pending` lists every row that is missed.
 
 The rows are listed in the following table. "Schematic" means every block
@@ -51,25 +51,25 @@ datasheet is `doc/datasheet.rst`.
 
 | Row | Limit | tt | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
-| function_typical | at most 1 LSB | 0.117 LSB | 0.117 LSB (tt) | circuit | schematic |
-| function | at most 1 LSB | 0.117 LSB | 0.277 LSB (ss_cold) | circuit | schematic |
+| function_typical | at most 1 LSB | 0.100 LSB | 0.100 LSB (tt) | circuit | schematic |
+| function | at most 1 LSB | 0.100 LSB | 0.268 LSB (ss_cold) | circuit | schematic |
 | full_scale | 0.9 to 1.1 V | 0.979 V | 0.978 V (ss_hot) | circuit | schematic |
-| dnl_calibrated | at most 0.5 LSB | 0.070 LSB | 0.265 LSB (ss_hot) | circuit | schematic |
-| dnl_calibrated_mismatch | at most 0.5 LSB, 8 seeds | 0.038 to 0.124 LSB | 0.124 LSB (seed 7) | circuit | schematic |
-| dnl_uncalibrated | printed | 0.127 LSB | 0.177 LSB (ff_cold) | circuit | schematic |
+| dnl_calibrated | at most 0.5 LSB | 0.080 LSB | 0.275 LSB (ss_hot) | circuit | schematic |
+| dnl_calibrated_mismatch | at most 0.5 LSB, 8 seeds | 0.050 to 0.199 LSB | 0.199 LSB (seed 1) | circuit | schematic |
+| dnl_uncalibrated | printed | 0.166 LSB | 0.188 LSB (ff_cold) | circuit | schematic |
 | calibration_cycles | at most 100 | 91.5 | 91.5 (ss_cold) | circuit | schematic |
 | buffer_settling | at most 0.5 LSB, ss_cold and ss_hot | not judged | 0.111 LSB (ss_hot) | settle | schematic |
 | phase_margin | at least 60 deg | 82.6 deg | 81.8 deg (ff_hot) | loop | schematic |
 | sample_phase_margin | at least 60 deg | 90.6 deg | 89.1 deg (ff_hot) | loop | schematic |
 | cmfb_phase_margin | at least 60 deg | 80.2 deg | 79.3 deg (ff_cold) | loop | schematic |
 | cmfb_startup | at most 10 mV | 0.85 mV | 4.14 mV (ss_cold) | startup | schematic |
-| power | at most 2 mW | 1.66 mW | 1.66 mW (tt) | circuit | schematic |
+| power | at most 2 mW | 1.67 mW | 1.67 mW (tt) | circuit | schematic |
 | output_noise (stretch) | below 0.3 LSB | 0.231 LSB | 0.269 LSB (ss_hot), estimate from .noise plus kT/C | noise | schematic |
 | sfdr | at least 62 dB | 79.0 dB | 75.6 dB (ss_hot) | model | model |
 | sndr (stretch) | at least 58 dB | 59.8 dB | 59.1 dB (ss_hot) | model | model |
 | midcode_step_model | printed | -0.002 LSB | -0.002 LSB (tt) | model | model |
-| midcode_step_circuit | printed | -0.017 LSB | -0.017 LSB (tt) | circuit | schematic |
-| model_agreement_lsb (goal) | at most 0.25 LSB | 0.015 LSB | 0.015 LSB (tt) | model and circuit | model and schematic |
+| midcode_step_circuit | printed | 0.002 LSB | 0.002 LSB (tt) | circuit | schematic |
+| model_agreement_lsb (goal) | at most 0.25 LSB | 0.005 LSB | 0.005 LSB (tt) | model and circuit | model and schematic |
 | logic_bench | 0 failures | 0 | 0 | logic | model |
 | logic_reset | 0 unknowns | 0 | 0 | logic | logic in Icarus |
 | route_violations | 0 | 0 | 0 | flow | layout of the logic |
@@ -77,7 +77,7 @@ datasheet is `doc/datasheet.rst`.
 | hold_slack | at least 0 ns | 0.25 ns | 0.25 ns (fast) | flow | layout of the logic |
 | buffer_inl (project) | at most 0.3 LSB | 0.070 LSB | 0.100 LSB (ss_cold) | buffer | schematic |
 | buffer_sink_headroom (project) | at least 100 mV, ss_cold | not judged | 158 mV (ss_cold) | buffer | schematic |
-| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.076 LSB | 0.076 LSB (tt) | circuit_stressed | schematic |
+| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.152 LSB | 0.152 LSB (tt) | circuit_stressed | schematic |
 | gate_stress (project) | at most 1.98 V | 1.94 V | 1.94 V (tt) | stress | schematic |
 | comparator_stress (project) | at most 1.98 V | 2.29 V | 2.45 V (ff_hot), missed and pending | stress | schematic |
 | ota_gain (project) | at least 50 dB | 56.3 dB | 54.2 dB (ss_hot) | ota_gain | schematic |
