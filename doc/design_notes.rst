@@ -661,28 +661,26 @@ stays in the pending list with these figures.
 5.3  CI run
 -----------
 
-The whole of CI was run once as CI runs it on commit 15691e7, in a fresh
-clone with a copy of the shared folder and an empty HOME, on 8 cores with
-nothing else running. It exited 0 in 58.5 minutes of wall time (3509 s)
-and took 344.3 minutes of user and 2.3 minutes of system CPU time, against
-the aims of 30 minutes and 150 CPU minutes. thadrz and capdac both ended
-SIGNOFF OPEN on the rows of the pending list alone, every row met before
-was met, and every planted fault was caught (the thadrz faults phase took
-555 s). Its 14 circuit runs took 845 to 1150 CPU seconds each (tt 1109,
-the five corners 1010 to 1128, the eight seeds 892 to 1150, the stressed
-run 845), 237 CPU minutes together, and the start-up and settle benches 21
-and 22 CPU minutes.
-
-The whole of CI was run once more the same way on commit 060e6f0, which
-changes from 15691e7 only documents, a comment of the circuit deck and the
-raw-file reader of the stress post script. It exited 0 in 48.7 minutes of
-wall time (2924 s) and took 285.7 minutes of user and 2.2 minutes of
-system CPU time, 287.9 in all, against 30 minutes on 8 cores and 150 CPU
-minutes. Every figure and verdict equals the run of 15691e7, and every
-planted fault was caught (thadrz faults phase 512 s). Its 14 circuit runs
-took 658 to 936 CPU seconds each (194 CPU minutes together), and the
-start-up and settle benches 16 and 17 CPU minutes. On a 2-core machine
-the same CPU time would need about 144 minutes, over the 120 minutes of CI.
+The whole of CI was run twice as CI runs it on earlier commits with the
+same benches and circuit deck as this one, which were lost with their
+machines and did not land, in a fresh clone with a copy of the shared
+folder and an empty HOME, on 8 cores with nothing else running. The first
+exited 0 in 58.5 minutes of wall time (3509 s) and took 344.3 minutes of
+user and 2.3 minutes of system CPU time, against the aims of 30 minutes
+and 150 CPU minutes. thadrz and capdac both ended SIGNOFF OPEN on the rows
+of the pending list alone, every row met before was met, and every planted
+fault was caught (the thadrz faults phase took 555 s). Its 14 circuit runs
+took 845 to 1150 CPU seconds each (tt 1109, the five corners 1010 to 1128,
+the eight seeds 892 to 1150, the stressed run 845), 237 CPU minutes
+together, and the start-up and settle benches 21 and 22 CPU minutes. The
+second, whose commit changed only documents, a comment of the circuit deck
+and the raw-file reader of the stress post script, exited 0 in 48.7
+minutes of wall time (2924 s) and took 287.9 CPU minutes (285.7 user, 2.2
+system), with the same figures and verdicts and every planted fault caught
+(thadrz faults phase 512 s). Its 14 circuit runs took 658 to 936 CPU
+seconds each (194 CPU minutes together), and the start-up and settle
+benches 16 and 17 CPU minutes. On a 2-core machine the same CPU time would
+need about 144 minutes, over the 120 minutes of CI.
 
 The run of commit 85de92b, whose circuit deck differs only by the two
 periods and the OTA measures, took 43.3 minutes and 240 CPU minutes the
