@@ -172,8 +172,7 @@ The characteristics are listed in the following table at the typical corner
 (tt, 1.8 V, 27 C) and at the worst of the five sign-off corners, which cover
 1.7 to 1.9 V, -20 to 85 C and the kit's slow and fast devices with high and
 low resistors and capacitors. Each figure comes from the CI sign-off run
-(``signoff run signoff/thadrz.toml``) of a commit with the same benches
-and circuits as this one (design notes, CI run). "Extracted"
+(``signoff run signoff/thadrz.toml``) of commit c82875c. "Extracted"
 means every analog block as a transistor-level schematic with the
 capacitor array as its extracted layout, "model" the real-number model with
 parameters simulated from those blocks at the same corner, and "routed" the
@@ -391,7 +390,7 @@ the DNL figures above include.
 
 The curves below are drawn by ``tools/datasheet_plots.py`` (``make
 datasheet``) from the sign-off run of commit c4c120c, whose model and
-settle benches are those of this commit. The INL and DNL after calibration
+settle benches are those of c82875c. The INL and DNL after calibration
 and the output spectrum come from the model at tt with mismatch and noise
 seed 1. The settling curve comes from the settle bench's own deck at ss_hot,
 rerun with its waveforms written out, on transistors with the extracted

@@ -661,12 +661,29 @@ stays in the pending list with these figures.
 5.3  CI run
 -----------
 
-The whole of CI was run twice as CI runs it on earlier commits with the
-same benches and circuit deck as this one, which were lost with their
-machines and did not land, in a fresh clone with a copy of the shared
-folder and an empty HOME, on 8 cores with nothing else running. The first
-exited 0 in 58.5 minutes of wall time (3509 s) and took 344.3 minutes of
-user and 2.3 minutes of system CPU time, against the aims of 30 minutes
+The whole of CI was run once as CI runs it on commit c82875c, in a fresh
+clone with a copy of the shared folder and an empty HOME, on a machine of
+8 cores (``nproc`` 8) with nothing else running. It exited 0 in 40.2
+minutes of wall time (2415 s, 40 min 14 s as ``time`` printed it) and took
+240.6 minutes of user and 2.2 minutes of system CPU time, 242.8 CPU
+minutes in all, against the aims of 30 minutes and 150 CPU minutes. thadrz
+ended SIGNOFF OPEN on comparator_noise and comparator_stress alone and
+capdac on trim_step alone, the rows of the pending list; every row met
+before was met, and the three planted faults of thadrz and the one of
+capdac were caught (the thadrz faults phase took 343 s). Its 13 circuit
+runs took 644 to 774 CPU seconds each as ngspice's analysis time (tt 693,
+the four other corners 644 to 739, the eight seeds 675 to 774), the
+stressed run 564, 165 CPU minutes together, and the start-up and settle
+benches 17 and 15 CPU minutes over their five corners. On a 2-core machine
+the same CPU time would need about 121 minutes, just over the 120 minutes
+of CI. A run of the same commit's decks started earlier the same day was
+lost with its machine before it ended; its circuit runs had taken 1504 to
+1705 CPU seconds each, over twice these, which shows how far the machine's
+speed varies between runs.
+
+Two earlier runs of the same benches and circuit deck, on commits that were
+lost with their machines and did not land, ran the same way. The first exited 0 in 58.5 minutes of
+wall time (3509 s) and took 344.3 minutes of user and 2.3 minutes of system CPU time, against the aims of 30 minutes
 and 150 CPU minutes. thadrz and capdac both ended SIGNOFF OPEN on the rows
 of the pending list alone, every row met before was met, and every planted
 fault was caught (the thadrz faults phase took 555 s). Its 14 circuit runs
@@ -686,13 +703,13 @@ The run of commit 85de92b, whose circuit deck differs only by the two
 periods and the OTA measures, took 43.3 minutes and 240 CPU minutes the
 same way, with circuit runs of 526 to 769 CPU seconds. The machine ran
 slower later in the day, as the held-trim runs of section 5.2 show, so
-the two totals measure the machine as much as the change. Even at
-6 minutes a circuit run, the whole would take about 170 CPU minutes at
-the earlier speed, because the start-up, settle and model benches and the
-faults add about 90.
+the totals measure the machine as much as the change. Even at 6 minutes
+a circuit run, the run of c82875c would have taken about 162 CPU minutes,
+because the build, the start-up, settle and model benches and the faults
+add about 78 to its 14 circuit runs.
 
 The circuit bench's printed OTA reading at the CLKd2 edge was -0.96 to
-0.73 LSB over the five corners in this run, against 0.022 to 0.052 LSB
+0.73 LSB over the five corners in the run of c82875c, against 0.022 to 0.052 LSB
 from the settle bench at 0.1 ns steps. The difference comes from the
 2 ns trapezoidal steps, whose ripple on the OTA outputs reached 0.5 LSB
 within 2 ns of the edge at tt in the earlier sampled measures, and the

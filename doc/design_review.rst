@@ -219,7 +219,7 @@ model's gain) are not repaired yet and are not listed. R28, R36 and R37
        so every flip device's channel is at the OTA output. The stress
        bench also found two bootstrap devices over the rating (XM6 drain
        to source 2.09 to 2.28 V, XM3 2.04 V at ss_cold), now mended. The
-       comparator's latch input devices see 2.28 to 2.44 V and are pending.
+       comparator's latch input devices see 2.12 to 2.45 V and are pending.
      - stress bench, rows gate_stress (switches) and comparator_stress
        (pending), every corner
    * - R20
@@ -306,7 +306,8 @@ model's gain) are not repaired yet and are not listed. R28, R36 and R37
        tolerances that would cut it by a third move levels by 0.10 to
        0.14 LSB, so they were not kept, and every deck at the 2 ns step
        limit leaves one level 0.06 LSB from the quarter-step run.
-     - the wall and CPU time of the CI run (design notes, section 5.3);
+     - the wall and CPU time of the CI run (design notes, section 5.3;
+       40.2 minutes and 242.8 CPU minutes on 8 cores for c82875c);
        run_time pending
    * - R37
      - The stress bench carries 11,279 generated measure lines, and the

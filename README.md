@@ -30,8 +30,7 @@ against the lower array with an auto-zeroed comparator.
 The table lists every row of the specification with its figure at the
 typical corner (tt, 1.8 V, 27 C) and at its worst corner. All figures
 come from the CI sign-off run (`signoff run` on each configuration) of
-a commit with the same benches and circuits as this one (design notes,
-CI run), on transistor-level schematics with the capacitor array
+commit c82875c, on transistor-level schematics with the capacitor array
 drawn and extracted, through the real-number model where the row says so,
 and on the routed logic for the flow's rows. Two tt circuit runs of the
 same conversions at a quarter of the step limit with the same trims differ
