@@ -505,8 +505,9 @@ reset release, the calibration and the eight codes again. Each measured
 code follows a full-scale code of the other sign, and codes 0 and 1023 lead
 into each other, so a block of conversions takes 14 periods. The deck uses
 the trapezoidal rule with a 2 ns step limit, vntol 10 uV and abstol 0.1 nA,
-and saves only the measured nodes. One run costs 600 to 900 CPU seconds,
-depending on the machine's load, against the budget of 6 CPU minutes.
+and saves only the measured nodes. One run at tt costs 627 to 1575 CPU seconds,
+depending on the machine's speed and load (sections 5.2 and 5.3), against
+the budget of 6 CPU minutes.
 
 5.1  Account of a run
 ---------------------
