@@ -682,6 +682,17 @@ lost with its machine before it ended; its circuit runs had taken 1504 to
 1705 CPU seconds each, over twice these, which shows how far the machine's
 speed varies between runs.
 
+The whole of CI was run once more the same way on commit 706eb7c, which
+changes from c82875c only documents and the pending list. It exited 0 in
+43.6 minutes of wall time (2614 s) and took 254.5 minutes of user and 2.0
+minutes of system CPU time, 256.5 CPU minutes in all, against 30 minutes on
+8 cores and 150 CPU minutes. Every figure and verdict equals the run of
+c82875c, and every planted fault was caught (thadrz faults phase 346 s).
+Its 13 circuit runs took 710 to 829 CPU seconds each (tt 807), the
+stressed run 678, 179 CPU minutes together, and the start-up and settle
+benches 16 and 17 CPU minutes. On a 2-core machine the same CPU time would
+need about 128 minutes, over the 120 minutes of CI.
+
 Two earlier runs of the same benches and circuit deck, on commits that were
 lost with their machines and did not land, ran the same way. The first exited 0 in 58.5 minutes of
 wall time (3509 s) and took 344.3 minutes of user and 2.3 minutes of system CPU time, against the aims of 30 minutes

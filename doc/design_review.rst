@@ -307,7 +307,7 @@ model's gain) are not repaired yet and are not listed. R28, R36 and R37
        0.14 LSB, so they were not kept, and every deck at the 2 ns step
        limit leaves one level 0.06 LSB from the quarter-step run.
      - the wall and CPU time of the CI run (design notes, section 5.3;
-       40.2 minutes and 242.8 CPU minutes on 8 cores for c82875c);
+       43.6 minutes and 256.5 CPU minutes on 8 cores for 706eb7c);
        run_time pending
    * - R37
      - The stress bench carries 11,279 generated measure lines, and the
