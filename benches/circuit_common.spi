@@ -56,7 +56,7 @@ cloadn outn 0 2p
 ccal cal_done 0 10f
 
 * Saved vectors
-.save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)
+.save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2) v(xdut.cmp)
 .save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)
 .save v(xdut.rp7_0) v(xdut.rp7_1) v(xdut.rp7_2) v(xdut.rp7_3) v(xdut.rp8_0) v(xdut.rp8_1) v(xdut.rp8_2) v(xdut.rp8_3) v(xdut.rp9_0) v(xdut.rp9_1) v(xdut.rp9_2) v(xdut.rp9_3)
 .save v(xdut.rn7_0) v(xdut.rn7_1) v(xdut.rn7_2) v(xdut.rn7_3) v(xdut.rn8_0) v(xdut.rn8_1) v(xdut.rn8_2) v(xdut.rn8_3) v(xdut.rn9_0) v(xdut.rn9_1) v(xdut.rn9_2) v(xdut.rn9_3)
@@ -150,11 +150,14 @@ ccal cal_done 0 10f
 .meas tran ota_m512 find v(xdut.xcore.otam) when v(xdut.xcore.clkd2)='0.05*vdd' rise=1 td=10955n
 .meas tran ota_fall_m512 find v(xdut.xcore.otam) at=10999.5n
 
-* Supply and reference currents after calibration
+* Supply and reference currents after calibration. Each reference's
+* current is split into what its source delivers and what it absorbs.
 .meas tran i_vdd avg i(vdd) from=9600n to=11000n
 .meas tran i_bias avg i(vbias_supply) from=9600n to=11000n
-.meas tran i_vrefp avg i(vrefp) from=9600n to=11000n
-.meas tran i_vrefn avg i(vrefn) from=9600n to=11000n
+.meas tran i_vrefp_delivered avg par('max(-i(vrefp),0)') from=9600n to=11000n
+.meas tran i_vrefp_absorbed avg par('max(i(vrefp),0)') from=9600n to=11000n
+.meas tran i_vrefn_delivered avg par('max(-i(vrefn),0)') from=9600n to=11000n
+.meas tran i_vrefn_absorbed avg par('max(i(vrefn),0)') from=9600n to=11000n
 
 * Trim codes at the end
 .meas tran trim_p7_0 find v(xdut.rp7_0) at=10990n
@@ -181,3 +184,49 @@ ccal cal_done 0 10f
 .meas tran trim_n9_1 find v(xdut.rn9_1) at=10990n
 .meas tran trim_n9_2 find v(xdut.rn9_2) at=10990n
 .meas tran trim_n9_3 find v(xdut.rn9_3) at=10990n
+
+* Last step of each calibration search: the trial code on the P half's
+* trims, and the comparator output 1 ns before each rising CLK edge
+* at which the logic takes a vote
+.meas tran search_7_0_trial_0 find v(xdut.rp7_0) at=3130n
+.meas tran search_7_0_trial_1 find v(xdut.rp7_1) at=3130n
+.meas tran search_7_0_trial_2 find v(xdut.rp7_2) at=3130n
+.meas tran search_7_0_trial_3 find v(xdut.rp7_3) at=3130n
+.meas tran search_7_0_vote_0 find v(xdut.cmp) at=3149n
+.meas tran search_7_0_vote_1 find v(xdut.cmp) at=3249n
+.meas tran search_7_0_vote_2 find v(xdut.cmp) at=3349n
+.meas tran search_7_1_trial_0 find v(xdut.rp7_0) at=4330n
+.meas tran search_7_1_trial_1 find v(xdut.rp7_1) at=4330n
+.meas tran search_7_1_trial_2 find v(xdut.rp7_2) at=4330n
+.meas tran search_7_1_trial_3 find v(xdut.rp7_3) at=4330n
+.meas tran search_7_1_vote_0 find v(xdut.cmp) at=4349n
+.meas tran search_7_1_vote_1 find v(xdut.cmp) at=4449n
+.meas tran search_7_1_vote_2 find v(xdut.cmp) at=4549n
+.meas tran search_8_0_trial_0 find v(xdut.rp8_0) at=5530n
+.meas tran search_8_0_trial_1 find v(xdut.rp8_1) at=5530n
+.meas tran search_8_0_trial_2 find v(xdut.rp8_2) at=5530n
+.meas tran search_8_0_trial_3 find v(xdut.rp8_3) at=5530n
+.meas tran search_8_0_vote_0 find v(xdut.cmp) at=5549n
+.meas tran search_8_0_vote_1 find v(xdut.cmp) at=5649n
+.meas tran search_8_0_vote_2 find v(xdut.cmp) at=5749n
+.meas tran search_8_1_trial_0 find v(xdut.rp8_0) at=6730n
+.meas tran search_8_1_trial_1 find v(xdut.rp8_1) at=6730n
+.meas tran search_8_1_trial_2 find v(xdut.rp8_2) at=6730n
+.meas tran search_8_1_trial_3 find v(xdut.rp8_3) at=6730n
+.meas tran search_8_1_vote_0 find v(xdut.cmp) at=6749n
+.meas tran search_8_1_vote_1 find v(xdut.cmp) at=6849n
+.meas tran search_8_1_vote_2 find v(xdut.cmp) at=6949n
+.meas tran search_9_0_trial_0 find v(xdut.rp9_0) at=7930n
+.meas tran search_9_0_trial_1 find v(xdut.rp9_1) at=7930n
+.meas tran search_9_0_trial_2 find v(xdut.rp9_2) at=7930n
+.meas tran search_9_0_trial_3 find v(xdut.rp9_3) at=7930n
+.meas tran search_9_0_vote_0 find v(xdut.cmp) at=7949n
+.meas tran search_9_0_vote_1 find v(xdut.cmp) at=8049n
+.meas tran search_9_0_vote_2 find v(xdut.cmp) at=8149n
+.meas tran search_9_1_trial_0 find v(xdut.rp9_0) at=9130n
+.meas tran search_9_1_trial_1 find v(xdut.rp9_1) at=9130n
+.meas tran search_9_1_trial_2 find v(xdut.rp9_2) at=9130n
+.meas tran search_9_1_trial_3 find v(xdut.rp9_3) at=9130n
+.meas tran search_9_1_vote_0 find v(xdut.cmp) at=9149n
+.meas tran search_9_1_vote_1 find v(xdut.cmp) at=9249n
+.meas tran search_9_1_vote_2 find v(xdut.cmp) at=9349n

@@ -15,11 +15,21 @@ ibias bias_supply ibias 10u
 dclamp ibias bias_supply clamp
 .model clamp d(is=1e-14)
 
-* Clock held high (flip phase, CLKd2 closed) or low (sample phase)
+* Clock held high (flip phase) or low (sample phase)
 vclk clk_source 0 {vdd}
 rclk clk_source clk 50
 vlow low 0 0
 vhigh high 0 {vdd}
+
+* The buffer switches and the comparator enable are driven from the bench,
+* so that the flip phase can be held with CLKd2 open or closed and the
+* comparator on (calibration) or off (conversion).
+vclkd2  clkd2_source  0 {vdd}
+rclkd2  clkd2_source  buffer_clkd2  50
+vclkd2b clkd2b_source 0 0
+rclkd2b clkd2b_source buffer_clkd2b 50
+vcmp_en cmp_en_source 0 {vdd}
+rcmp_en cmp_en_source cmp_en 50
 
 *------------------------------------------------------------------------------
 * Core, assembled block by block so that each loop can be broken
@@ -31,8 +41,8 @@ xbias   vdd 0 ibias refp refn vcm vbn vbp vcasn vcasp bias
 xclock  vdd 0 clk ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b clkd2 clkd2b strobe strobeb clockgen
 xota    vdd 0 ota_inp ota_inm otap otam vbn vbp vcasn vcasp cmfb_in ota_core
 xcmfb   vdd 0 otap otam vcm vbn vcasp cmfb_out cmfb
-xbuffer vdd 0 otap otam outp outn vcm vbn clkd2 clkd2b buffer
-xcomp   vdd 0 otap otam vcm vbn ph1 ph1b ph2 ph2b strobe strobeb high cmp comparator
+xbuffer vdd 0 otap otam outp outn vcm vbn buffer_clkd2 buffer_clkd2b buffer
+xcomp   vdd 0 otap otam vcm vbn ph1 ph1b ph2 ph2b strobe strobeb cmp_en cmp comparator
 
 * Code 512, trims at mid-code
 xswitch vdd 0 refp refn topp topn otap otam ph1 ph1b ph1e ph1eb ph1s ph1sb ph2 ph2b
@@ -86,78 +96,162 @@ icm_break 0 jc dc 0 ac 0
 .control
 set noaskquit
 
-* Supply current at the operating point, about 1 mA on the true one. ngspice's
-* true gmin stepping can return a point that is no solution, with cell
-* outputs near mid-supply and up to 1 A from VDD.
-op
-let idd_op_ma = -i(vdd)*1000
-print idd_op_ma
+*------------------------------------------------------------------------------
+* Loop gains in every state of the OTA's load
+*------------------------------------------------------------------------------
+* Flip phase: comparator on (calibration) or off (conversion), each with
+* CLKd2 closed (buffer on the OTA) and open (the first 16 ns of PH2).
+* Sample phase: comparator off and CLKd2 open. The comparator's PH2 input
+* switches are open in PH1, so its enable does not reach the OTA there.
+* Each row's figure is the worst state, and every state is printed.
+*
+* Supply current at each operating point, about 1 mA on the true one.
+* ngspice's true gmin stepping can return a point that is no solution, with
+* cell outputs near mid-supply and up to 1 A from VDD.
+let supply = @vdd[dc]
+set flip_count = 0
+set sample_count = 0
+set flip_pm = 1e9
+set sample_pm = 1e9
+set cm_pm = 1e9
+set flip_idd = 0
+set sample_idd = 0
 
-* Flip phase, differential
-alter vdiff_p acmag=1
-alter vdiff_n acmag=1
-ac dec 20 1k 10G
-alter vdiff_p acmag=0
-alter vdiff_n acmag=0
-alter idiff_p acmag=1
-alter idiff_n acmag=1
-ac dec 20 1k 10G
-let tv = -ac1.v(topp)/ac1.v(ota_inm)
-let ti = -ac2.i(vdiff_p)/ac2.i(vsense_p)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac flip_gain_db find tdb at=1k
-meas ac flip_fc when tdb=0
-meas ac flip_phase find tph at=flip_fc
-let pm_deg = 180 + flip_phase
-let fc_mhz = flip_fc/1e6
-print pm_deg fc_mhz
-alter idiff_p acmag=0
-alter idiff_n acmag=0
+foreach clock_level 1 0
+  let clock_dc = $clock_level*supply
+  alter vclk dc=$&clock_dc
+  if $clock_level = 1
+    set buffer_levels = ( 1 0 )
+    set enable_levels = ( 1 0 )
+    set comparator = cal
+  else
+    set buffer_levels = 0
+    set enable_levels = 0
+    set comparator = conv
+  end
+  foreach enable_level $enable_levels
+    let enable_dc = $enable_level*supply
+    alter vcmp_en dc=$&enable_dc
+    set buffer = closed
+    foreach buffer_level $buffer_levels
+      let clkd2_dc = $buffer_level*supply
+      let clkd2b_dc = supply - clkd2_dc
+      alter vclkd2 dc=$&clkd2_dc
+      alter vclkd2b dc=$&clkd2b_dc
+      if $clock_level = 1
+        set state = {$comparator}_{$buffer}
+      else
+        set state = sample_{$comparator}
+      end
 
-* Flip phase, common mode
-alter vcm_break acmag=1
-ac dec 20 1k 10G
-alter vcm_break acmag=0
-alter icm_break acmag=1
-ac dec 20 1k 10G
-let tv = -ac3.v(cmfb_out)/ac3.v(cmfb_in)
-let ti = -ac4.i(vcm_break)/ac4.i(vsense_c)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac cm_gain_db find tdb at=1k
-meas ac cm_fc when tdb=0
-meas ac cm_phase find tph at=cm_fc
-let cm_pm_deg = 180 + cm_phase
-let cm_fc_mhz = cm_fc/1e6
-print cm_pm_deg cm_fc_mhz
-alter icm_break acmag=0
+      op
+      let idd = -i(vdd)*1000
+      echo "idd_{$state}_ma = $&idd"
+      set state_idd = "$&idd"
 
-* Sample phase, differential
-alter vclk dc=0
-op
-let idd_sample_op_ma = -i(vdd)*1000
-print idd_sample_op_ma
-alter vdiff_p acmag=1
-alter vdiff_n acmag=1
-ac dec 20 1k 10G
-alter vdiff_p acmag=0
-alter vdiff_n acmag=0
-alter idiff_p acmag=1
-alter idiff_n acmag=1
-ac dec 20 1k 10G
-let tv = -ac5.v(topp)/ac5.v(ota_inm)
-let ti = -ac6.i(vdiff_p)/ac6.i(vsense_p)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac sample_gain_db find tdb at=1k
-meas ac sample_fc when tdb=0
-meas ac sample_phase find tph at=sample_fc
-let pm_sample_deg = 180 + sample_phase
-let sample_fc_mhz = sample_fc/1e6
-print pm_sample_deg sample_fc_mhz
+* Differential
+      alter vdiff_p acmag=1
+      alter vdiff_n acmag=1
+      ac dec 20 1k 10G
+      set voltage_plot = $curplot
+      alter vdiff_p acmag=0
+      alter vdiff_n acmag=0
+      alter idiff_p acmag=1
+      alter idiff_n acmag=1
+      ac dec 20 1k 10G
+      alter idiff_p acmag=0
+      alter idiff_n acmag=0
+      let tv = -{$voltage_plot}.v(topp)/{$voltage_plot}.v(ota_inm)
+      let ti = -i(vdiff_p)/i(vsense_p)
+      let t = (tv*ti-1)/(tv+ti+2)
+      let tdb = db(t)
+      let tph = 180/pi*cph(t)
+      meas ac gain_1k find tdb at=1k
+      meas ac crossover when tdb=0
+      meas ac phase_at_crossover find tph at=crossover
+      let pm = 180 + phase_at_crossover
+      let fc = crossover/1e6
+      echo "gain_{$state}_db = $&gain_1k"
+      echo "pm_{$state}_deg = $&pm"
+      echo "fc_{$state}_mhz = $&fc"
+      set state_pm = "$&pm"
+
+* Common mode
+      alter vcm_break acmag=1
+      ac dec 20 1k 10G
+      set voltage_plot = $curplot
+      alter vcm_break acmag=0
+      alter icm_break acmag=1
+      ac dec 20 1k 10G
+      alter icm_break acmag=0
+      let tv = -{$voltage_plot}.v(cmfb_out)/{$voltage_plot}.v(cmfb_in)
+      let ti = -i(vcm_break)/i(vsense_c)
+      let t = (tv*ti-1)/(tv+ti+2)
+      let tdb = db(t)
+      let tph = 180/pi*cph(t)
+      meas ac cm_gain_1k find tdb at=1k
+      meas ac cm_crossover when tdb=0
+      meas ac cm_phase_at_crossover find tph at=cm_crossover
+      let cm_margin = 180 + cm_phase_at_crossover
+      let cm_fc = cm_crossover/1e6
+      echo "cm_gain_{$state}_db = $&cm_gain_1k"
+      echo "cm_pm_{$state}_deg = $&cm_margin"
+      echo "cm_fc_{$state}_mhz = $&cm_fc"
+
+* Worst so far. A state counts only if all its measures succeeded. A
+* failed measure leaves an empty word, so its let fails, and the let of
+* valid then fails on the missing vector and leaves it at 0.
+      let idd = $state_idd
+      let pm = $state_pm
+      let valid = 0
+      let valid = 1 + 0*idd + 0*pm + 0*cm_margin
+      if valid = 1
+        let worst = $cm_pm
+        if cm_margin < worst
+          set cm_pm = "$&cm_margin"
+        end
+        if $clock_level = 1
+          let count = $flip_count + 1
+          set flip_count = "$&count"
+          let worst = $flip_pm
+          if pm < worst
+            set flip_pm = "$&pm"
+          end
+          let worst = $flip_idd
+          if idd > worst
+            set flip_idd = "$&idd"
+          end
+        else
+          let count = $sample_count + 1
+          set sample_count = "$&count"
+          let worst = $sample_pm
+          if pm < worst
+            set sample_pm = "$&pm"
+          end
+          let worst = $sample_idd
+          if idd > worst
+            set sample_idd = "$&idd"
+          end
+        end
+      end
+      set buffer = open
+    end
+    set comparator = conv
+  end
+end
+
+*------------------------------------------------------------------------------
+* Row figures, printed only when every state was measured
+*------------------------------------------------------------------------------
+if $flip_count = 4 and $sample_count = 1
+  let pm_deg = $flip_pm
+  let pm_sample_deg = $sample_pm
+  let cm_pm_deg = $cm_pm
+  let idd_op_ma = $flip_idd
+  let idd_sample_op_ma = $sample_idd
+  print pm_deg pm_sample_deg cm_pm_deg idd_op_ma idd_sample_op_ma
+else
+  echo "loop: $flip_count of 4 flip states and $sample_count of 1 sample state measured"
+end
 .endc
 .end

@@ -13,6 +13,15 @@ IDLE_CYCLES = 20
 CALIBRATION_PERIODS = 94
 TRIMS = [f"{half}{bit}_{index}" for half in "PN" for bit in (7, 8, 9) for index in range(4)]
 
+# Calibration schedule of rtl/thadrz_ctrl.sv: the search starts after the
+# idle cycles, and its four steps take 2, 2, 4 and 4 periods. The last step
+# is a majority of three comparator decisions, which the logic captures on
+# the rising CLK edges of its second to fourth periods.
+SEARCH_START = RELEASE_PERIOD + IDLE_CYCLES
+SEARCH_PERIODS = 12
+LAST_STEP = 8
+SEARCHES = [(bit, exchanged) for bit in (7, 8, 9) for exchanged in (0, 1)]
+
 # Each measured code follows a full-scale code of the other sign. Codes 0
 # and 1023 serve as each other's lead-in, so a block takes 14 periods.
 BLOCK = [1023, 0, 1023, 127, 1023, 128, 1023, 255, 1023, 256, 1023, 511, 0, 512]
@@ -74,6 +83,20 @@ def conversion_measures(codes):
     return lines
 
 
+def search_measures():
+    """Trial code and votes of the last step of every calibration search."""
+    lines = []
+    for search, (bit, exchanged) in enumerate(SEARCHES):
+        last = SEARCH_START + search * SEARCH_PERIODS + LAST_STEP
+        name = f"search_{bit}_{exchanged}"
+        for index in range(4):
+            lines.append(f".meas tran {name}_trial_{index} find v(xdut.rp{bit}_{index}) at={(last + 1) * PERIOD_NS + 30}n")
+        for vote in range(3):
+            rising = (last + 1 + vote) * PERIOD_NS + PERIOD_NS // 2
+            lines.append(f".meas tran {name}_vote_{vote} find v(xdut.cmp) at={rising - 1}n")
+    return lines
+
+
 def main():
     codes = sequence()
     stop = STOP * PERIOD_NS
@@ -118,7 +141,7 @@ def main():
         "ccal cal_done 0 10f",
         "",
         "* Saved vectors",
-        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2)",
+        ".save v(outp) v(outn) v(rst_n) v(cal_done) v(xdut.xcore.clkd2) v(xdut.cmp)",
         ".save v(xdut.xcore.otap) v(xdut.xcore.otam) i(vdd) i(vbias_supply) i(vrefp) i(vrefn)",
         ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[:12]),
         ".save " + " ".join(f"v(xdut.r{name.lower()})" for name in TRIMS[12:]),
@@ -149,14 +172,20 @@ def main():
         "* ripple on them, so their figure is printed only.",
         *conversion_measures(codes),
         "",
-        "* Supply and reference currents after calibration",
+        "* Supply and reference currents after calibration. Each reference's",
+        "* current is split into what its source delivers and what it absorbs.",
         f".meas tran i_vdd avg i(vdd) {' '.join(window)}",
         f".meas tran i_bias avg i(vbias_supply) {' '.join(window)}",
-        f".meas tran i_vrefp avg i(vrefp) {' '.join(window)}",
-        f".meas tran i_vrefn avg i(vrefn) {' '.join(window)}",
+        *(f".meas tran i_{source}_{part} avg par('max({sign}i({source}),0)') {' '.join(window)}"
+          for source in ("vrefp", "vrefn") for part, sign in (("delivered", "-"), ("absorbed", ""))),
         "",
         "* Trim codes at the end",
         *(f".meas tran trim_{name.lower()} find v(xdut.r{name.lower()}) at={stop - 10}n" for name in TRIMS),
+        "",
+        "* Last step of each calibration search: the trial code on the P half's",
+        "* trims, and the comparator output 1 ns before each rising CLK edge",
+        "* at which the logic takes a vote",
+        *search_measures(),
     ]
     Path(__file__).with_name("circuit_common.spi").write_text("\n".join(out) + "\n")
 

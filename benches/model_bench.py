@@ -10,13 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.post_noise import NoiseError, estimate as noise_estimate
 from measure import linearity, ngspice_log, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "run_model.vvp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 
-BOLTZMANN = 1.380649e-23
 CALIBRATION_LSB_V = 0.488e-3
 
 # The kit's MIM mismatch is 0.47 % over the square root of the area in um2,
@@ -140,6 +140,9 @@ def blocks_deck(folder, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+# The model's comparator offset and sense come from a staircase on the
+# comparator without mismatch, so that offset is near zero. The residual
+# offset under mismatch is the offset bench's row.
 def comparator_deck(header, netlist):
     periods = WARM_PERIODS + len(COMPARATOR_STEPS)
     steps = ["0 0"]
@@ -256,12 +259,12 @@ def write_parameters(path, blocks, comparator):
     caps, tops, grounds, unit = array_parameters(blocks)
     offset, cm, vod, gain = ota_parameters(read_columns(path.parent / "ota_up.txt", 2), read_columns(path.parent / "ota_down.txt", 2))
     buffer = read_columns(path.parent / "buffer_dc.txt", 1)
-    c_half_pf, out_flip_uv, decision_flip_uv = ngspice_log.need(blocks, "c_half_pf", "out_flip_uv", "decision_flip_uv")
 
-    # Each half samples kT/C on its top plate and flips it to its output
-    ktc_uv = math.sqrt(2 * BOLTZMANN * kelvin / (c_half_pf * 1e-12)) * 1e6
-    noise = {"out_noise": math.hypot(out_flip_uv, ktc_uv) * 1e-6,
-             "cmp_noise": math.hypot(decision_flip_uv, ktc_uv) * 1e-6}
+    # The decision noise is the whole estimate: the comparator's own part,
+    # the OTA's and the array's kT/C
+    estimate = noise_estimate(path.parent, kelvin, blocks)
+    noise = {"out_noise": estimate["out_noise_uv"] * 1e-6,
+             "cmp_noise": estimate["decision_noise_uv"] * 1e-6}
 
     lines = [f"# Model parameters at {os.environ['SIGNOFF_CORNER']}, written by benches/model_bench.py",
              f"vrefp {float(os.environ['SIGNOFF_VREFP']):.9g}",
@@ -364,7 +367,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ngspice_log.LogError, linearity.LevelError, spectrum.SpectrumError,
+    except (BenchError, NoiseError, ngspice_log.LogError, linearity.LevelError, spectrum.SpectrumError,
             KeyError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,8 +16,10 @@ SKIPPED_S = 100e-9
 # comparator's preamplifier outputs, which PH2 kicks about 70 mV above VDD
 # at ff_cold while the tail is off.
 BLOCKS = ["switches", "comparator"]
-DEVICE = re.compile(r"sky130_fd_pr__[np]fet_")
-PAIRS = [("vgs", "gate to source", 1, 2), ("vgd", "gate to drain", 1, 0), ("vds", "drain to source", 0, 2)]
+DEVICE = re.compile(r"sky130_fd_pr__([np])fet_")
+PAIRS = [("vgs", "gate to source", 1, 2), ("vgd", "gate to drain", 1, 0), ("vds", "drain to source", 0, 2),
+         ("vgb", "gate to body", 1, 3)]
+SUPPLY = "vdd"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -61,7 +63,7 @@ def read_subcircuits(paths):
 
 
 def flatten(subcircuits, words, path, nets, files):
-    """Kit transistors below one instance, as (block, name, drain, gate, source)."""
+    """Kit transistors below one instance, as (block, name, drain, gate, source, body, polarity)."""
     model = words[-1]
     body = subcircuits[model]
     if len(words) - 2 != len(body["ports"]):
@@ -79,8 +81,11 @@ def flatten(subcircuits, words, path, nets, files):
         if child in subcircuits:
             devices += flatten(subcircuits, instance, f"{path}.{name}", {net: net_name(net) for net in nodes}, files)
         elif DEVICE.match(child) and body["file"] in files:
-            drain, gate, source = (net_name(net) for net in nodes[:3])
-            devices.append((body["file"].split(".")[0], f"{path}.{name}", drain, gate, source))
+            if len(nodes) != 4:
+                fail(f"{path}.{name} has {len(nodes)} nodes, not drain, gate, source and body")
+            terminals = tuple(net_name(net) for net in nodes)
+            polarity = 1.0 if DEVICE.match(child)[1] == "n" else -1.0
+            devices.append((body["file"].split(".")[0], f"{path}.{name}", *terminals, polarity))
     return devices
 
 
@@ -96,7 +101,7 @@ def spice_number(word):
 #-------------------------------------------------------------------------------
 
 def read_raw(path):
-    """Time and node voltages of a binary transient plot, as ngspice writes it."""
+    """Time, vectors and the columns of node voltages and source currents of a binary transient plot."""
     if not path.is_file():
         fail(f"{path} is missing")
     header, names = {}, []
@@ -126,7 +131,9 @@ def read_raw(path):
         fail(f"{path.name} holds {size} bytes of values where {points} points need {points * count * 8}")
     values = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
     columns = {name[2:-1]: index for index, name in enumerate(names) if name.startswith("v(")}
-    return np.array(values[:, 0]), values, columns
+    currents = {name[2:-1]: index for index, name in enumerate(names) if name.startswith("i(")}
+    currents.update({name[:-7]: index for index, name in enumerate(names) if name.endswith("#branch")})
+    return np.array(values[:, 0]), values, columns, currents
 
 
 #-------------------------------------------------------------------------------
@@ -149,34 +156,60 @@ def main():
 
     if "SIGNOFF_DIR" not in os.environ:
         fail("SIGNOFF_DIR is not set")
-    time, values, columns = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "stress.raw")
+    time, values, columns, currents = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "stress.raw")
     if time[-1] < 0.999 * stop_s:
         fail(f"the transient stopped at {time[-1]:.4g} s of {stop_s:.4g} s")
+    if time[0] != 0.0 or SUPPLY not in currents:
+        fail(f"stress.raw has no supply current of {SUPPLY} at time zero")
 
     # Terminal voltages, ground last
-    nodes = sorted({node for device in devices for node in device[2:] if node != "0"})
-    missing = [node for node in nodes if node not in columns]
+    nodes = sorted({node for device in devices for node in device[2:6] if node != "0"})
+    missing = [node for node in nodes + ["vdd", "cmp", "xdut.otap", "xdut.otam"] if node not in columns]
     if missing:
         fail(f"stress.raw has no vector for {len(missing)} nodes, first {', '.join(missing[:5])}")
     position = {node: index for index, node in enumerate(nodes + ["0"])}
-    terminals = np.array([[position[node] for node in device[2:]] for device in devices])
+    terminals = np.array([[position[node] for node in device[2:6]] for device in devices])
+    polarity = np.array([device[6] for device in devices])
 
     # Period 0 starts from the .ic values, so it is left out.
     window = time >= SKIPPED_S
     volts = np.asarray(values[:, [columns[node] for node in nodes]])[window]
     volts = np.hstack([volts, np.zeros((len(volts), 1))])
-    largest = np.array([np.abs(volts[:, terminals[:, first]] - volts[:, terminals[:, second]]).max(axis=0, initial=-1.0)
-                        for _, _, first, second in PAIRS]).T
+    drain, gate, source, body = (volts[:, terminals[:, index]] for index in range(4))
+
+    # Gate to body counts only where the gate is not beyond its source or its
+    # drain in the sense that turns the device on. Elsewhere the channel is
+    # inverted or forming, and the oxide sees the channel, not the body.
+    off = (polarity * (gate - source) <= 0.0) & (polarity * (gate - drain) <= 0.0)
+    between = {"vgs": gate - source, "vgd": gate - drain, "vds": drain - source, "vgb": np.where(off, gate - body, 0.0)}
+    largest = np.array([np.abs(between[key]).max(axis=0, initial=-1.0) for key, *_ in PAIRS]).T
     if not np.all(np.isfinite(largest)) or largest.min() < 0:
         fail("a terminal voltage is not finite, or no time point follows the skipped period")
 
+    # Calibration decisions
+    # OTA outputs 0.5 ns before the strobes of periods 5 to 7, and the
+    # comparator output in the middle of the next period (see the deck).
+    strobes = np.array([600e-9, 700e-9, 800e-9])
+    residual = (np.interp(strobes - 0.5e-9, time, values[:, columns["xdut.otap"]])
+                - np.interp(strobes - 0.5e-9, time, values[:, columns["xdut.otam"]]))
+    decision = np.interp(strobes + 50e-9, time, values[:, columns["cmp"]])
+    wrong = int(np.sum((decision > values[0, columns["vdd"]] / 2) != (residual > 0)))
+
     # Report
-    figures = {f"max_{key}_v": largest[:, index].max() for index, (key, *_) in enumerate(PAIRS)}
+    figures = {"idd_op_ma": -1000.0 * float(values[0, currents[SUPPLY]])}
+    figures.update({f"max_{key}_v": largest[:, index].max() for index, (key, *_) in enumerate(PAIRS)})
     figures["max_stress_v"] = largest.max()
     for block in BLOCKS:
         figures[f"{block}_stress_v"] = largest[[device[0] == block for device in devices]].max()
-    worst, pair = np.unravel_index(largest.argmax(), largest.shape)
-    print(f"* {len(devices)} devices, largest {devices[worst][1]} {PAIRS[pair][1]}, {largest.max():.6g} V")
+    figures["residual_mv"] = 1000.0 * np.abs(residual).max()
+    figures["decisions_wrong"] = wrong
+    for block in BLOCKS:
+        inside = [index for index, device in enumerate(devices) if device[0] == block]
+        worst, pair = np.unravel_index(largest[inside].argmax(), largest[inside].shape)
+        print(f"* {block}: {len(inside)} devices, largest {devices[inside[worst]][1]} {PAIRS[pair][1]}, "
+              f"{largest[inside].max():.6g} V")
+    print("* residuals " + ", ".join(f"{1000.0 * value:.3f}" for value in residual) + " mV, decisions "
+          + ", ".join(f"{value:.3f}" for value in decision) + " V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,51 +9,55 @@
 * Input switches
 *------------------------------------------------------------------------------
 * signal in PH2
-XSIP  INP   PH2   g1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=12   L=0.15 nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58      $ lvt conducts at 1.05 V
-XSIPP INP   PH2B  g1p   VDD   sky130_fd_pr__pfet_01v8      W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ low Ron, its noise adds at the input
-XSIM  INM   PH2   g1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=12   L=0.15 nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58      $ matches XSIP
-XSIMP INM   PH2B  g1m   VDD   sky130_fd_pr__pfet_01v8      W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ matches XSIPP
+XSIP  INP   PH2   g1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ lvt conducts at 1.05 V, wide for its noise
+XSIPP INP   PH2B  g1p   VDD   sky130_fd_pr__pfet_01v8      W=48   L=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58      $ low Ron, its noise adds at the input
+XSIM  INM   PH2   g1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ matches XSIP
+XSIMP INM   PH2B  g1m   VDD   sky130_fd_pr__pfet_01v8      W=48   L=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58      $ matches XSIPP
 
 * common mode in PH1
-XZIP  VCM   PH1   g1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=12   L=0.15 nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58      $ same as the signal switch
-XZIPP VCM   PH1B  g1p   VDD   sky130_fd_pr__pfet_01v8      W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ same as the signal switch
-XZIM  VCM   PH1   g1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=12   L=0.15 nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58      $ same as the signal switch
-XZIMP VCM   PH1B  g1m   VDD   sky130_fd_pr__pfet_01v8      W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ same as the signal switch
+XZIP  VCM   PH1   g1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ same as the signal switch
+XZIPP VCM   PH1B  g1p   VDD   sky130_fd_pr__pfet_01v8      W=48   L=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58      $ same as the signal switch
+XZIM  VCM   PH1   g1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ same as the signal switch
+XZIMP VCM   PH1B  g1m   VDD   sky130_fd_pr__pfet_01v8      W=48   L=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58      $ same as the signal switch
 
 *------------------------------------------------------------------------------
 * Preamplifier stage 1
 *------------------------------------------------------------------------------
-XR1P  VDD   o1m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=38                                                $ 26 kOhm, 0.75 V drop, gain 14
-XR1M  VDD   o1p   VSS         sky130_fd_pr__res_high_po    w=0.5   l=38                                                $ matches XR1P
+XR1P  VDD   o1m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=19                                                $ 13 kOhm, 0.78 V drop, gain 14
+XR1M  VDD   o1p   VSS         sky130_fd_pr__res_high_po    w=0.5   l=19                                                $ matches XR1P
 XM1P  o1m   g1p   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.35 nf=1 ad=34.8  as=34.8  pd=240.6 ps=240.6      $ area for offset and flicker, short of loading the OTA
 XM1M  o1p   g1m   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.35 nf=1 ad=34.8  as=34.8  pd=240.6 ps=240.6      $ matches XM1P
+
 * band limit
-XC1L  c1p   c1m               sky130_fd_pr__cap_mim_m3_1   w=6.5   l=6.5                                               $ 85 fF, sets the PH2 pole, see below
-XW1P  o1p   band  c1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ Ron far below the cap impedance
-XW1PP o1p   bandb c1p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ pairs with XW1P
-XW1M  o1m   band  c1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XW1P
-XW1MP o1m   bandb c1m   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XW1PP
-XV1P  VCM   PH1   c1p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ empties the cap in PH1
-XV1PP VCM   PH1B  c1p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ pairs with XV1P
-XV1M  VCM   PH1   c1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XV1P
-XV1MP VCM   PH1B  c1m   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XV1PP
+* Wired across the outputs in both phases, so that the noise frozen on the
+* storage capacitors at the PH1 fall is band-limited too. The overload clear
+* empties it. The stage current was doubled on half the load in place of a
+* larger capacitor, because 650 fF on the old load left 175 to 605 uV of
+* residual offset in mismatch runs, the stored offset not having settled.
+XC1L  o1p   o1m               sky130_fd_pr__cap_mim_m3_1   w=13    l=13                                                $ 340 fF, noise bandwidth against PH1 settling
 
 * overload clear
 XKO1  o1p   rst   o1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ clears a full swing in under 1 ns
 XKO1P o1p   rstb  o1m   VDD   sky130_fd_pr__pfet_01v8      W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58      $ pairs with XKO1
 
-* tail, 60 uA
-XE1   s1    EN    t1    VSS   sky130_fd_pr__nfet_01v8      W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ enable, under 20 mV drop
+* tail, 120 uA
+XE1   s1    EN    t1    VSS   sky130_fd_pr__nfet_01v8      W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58      $ enable, under 20 mV drop
 XT1A  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ bias mirror unit, 10 uA
 XT1B  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1C  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1D  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1E  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1F  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1G  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1H  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1I  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1J  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1K  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1L  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 
 * offset storage
-XC1P  o1p   g2p               sky130_fd_pr__cap_mim_m3_1   w=8.7   l=8.7                                               $ 150 fF, divider 0.84 with the stage 2 gate
-XC1M  o1m   g2m               sky130_fd_pr__cap_mim_m3_1   w=8.7   l=8.7                                               $ matches XC1P
+XC1P  o1p   g2p               sky130_fd_pr__cap_mim_m3_1   w=12.3  l=12.3                                              $ 300 fF, divider 0.84 with the stage 2 gate, halves kT/C
+XC1M  o1m   g2m               sky130_fd_pr__cap_mim_m3_1   w=12.3  l=12.3                                              $ matches XC1P
 XZ2P  VCM   PH1   g2p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ small for low charge injection
 XZ2PP VCM   PH1B  g2p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ small for low charge injection
 XZ2M  VCM   PH1   g2m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XZ2P
@@ -64,20 +68,12 @@ XKG2P g2p   rstb  g2m   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad
 *------------------------------------------------------------------------------
 * Preamplifier stage 2
 *------------------------------------------------------------------------------
-XR2P  VDD   o2m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=100                                               $ 67 kOhm, 0.65 V drop, gain 8.2
+XR2P  VDD   o2m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=100                                               $ 67 kOhm, 0.65 V drop, gain 11
 XR2M  VDD   o2p   VSS         sky130_fd_pr__res_high_po    w=0.5   l=100                                               $ matches XR2P
 XM2P  o2m   g2p   s2    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10   L=0.5  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58      $ small gate keeps the XC1 divider high
 XM2M  o2p   g2m   s2    VSS   sky130_fd_pr__nfet_01v8_lvt  W=10   L=0.5  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58      $ matches XM2P
 * band limit
-XC2L  c2p   c2m               sky130_fd_pr__cap_mim_m3_1   w=3     l=3                                                 $ 18 fF, trims the second pole
-XW2P  o2p   band  c2p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ Ron far below the cap impedance
-XW2PP o2p   bandb c2p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ pairs with XW2P
-XW2M  o2m   band  c2m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XW2P
-XW2MP o2m   bandb c2m   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XW2PP
-XV2P  VCM   PH1   c2p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ empties the cap in PH1
-XV2PP VCM   PH1B  c2p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ pairs with XV2P
-XV2M  VCM   PH1   c2m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ matches XV2P
-XV2MP VCM   PH1B  c2m   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XV2PP
+XC2L  o2p   o2m               sky130_fd_pr__cap_mim_m3_1   w=4     l=4                                                 $ 32 fF, small so stage 2 settles its offset in PH1
 
 * overload clear
 XKO2  o2p   rst   o2m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ clears a full swing in under 1 ns
@@ -89,7 +85,7 @@ XT2A  t2    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad
 XT2B  t2    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 
 * offset storage
-XC2P  o2p   g3p               sky130_fd_pr__cap_mim_m3_1   w=8.7   l=8.7                                               $ 150 fF, divider 0.7 with the latch gate
+XC2P  o2p   g3p               sky130_fd_pr__cap_mim_m3_1   w=8.7   l=8.7                                               $ 150 fF, divider 0.85 with the latch gate
 XC2M  o2m   g3m               sky130_fd_pr__cap_mim_m3_1   w=8.7   l=8.7                                               $ matches XC2P
 XZ3P  VCM   PH1   g3p   VSS   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58       $ small for low charge injection
 XZ3PP VCM   PH1B  g3p   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ small for low charge injection
@@ -127,20 +123,6 @@ XB2   lm     VSS    VSS    VDD    VDD    sm     sky130_fd_sc_hd__inv_1
 XH1   sm     qb     VSS    VSS    VDD    VDD    q      sky130_fd_sc_hd__nor2_1
 XH2   sp     q      VSS    VSS    VDD    VDD    qb     sky130_fd_sc_hd__nor2_1
 XH3   q      EN     VSS    VSS    VDD    VDD    OUT    sky130_fd_sc_hd__and2_2                                         $ OUT low while disabled
-
-*------------------------------------------------------------------------------
-* Band limit switch control
-*------------------------------------------------------------------------------
-* The band limit caps connect at the PH2 rise and stay on until the PH1 rise.
-* Releasing them at the PH2 fall would kick the latch input in the middle of
-* a decision. They are kept out of PH1 so that the offset settles quickly.
-* They start PH2 empty while the stage outputs hold the stored offset, and
-* the step must decay before STROBE. Doubling XC1L, or XC2L at 200 fF, added
-* tens of uV of residual offset in mismatch runs, so neither is larger.
-XBS   PH1    bandn  enb    VSS    VSS    VDD    VDD    band   sky130_fd_sc_hd__nor3_1                                  $ held low while disabled
-XBR   PH2    band   VSS    VSS    VDD    VDD    bandn  sky130_fd_sc_hd__nor2_1
-XBI   band   VSS    VSS    VDD    VDD    bandb  sky130_fd_sc_hd__inv_1
-XBE   EN     VSS    VSS    VDD    VDD    enb    sky130_fd_sc_hd__inv_1
 
 *------------------------------------------------------------------------------
 * Overload clear pulse

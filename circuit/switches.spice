@@ -17,7 +17,11 @@ XCB   boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ 1.17 pF, a
 CW_BB boost_bottom VSS 17f                                          $ wire load estimate, plate to substrate
 
 * recharge while PH2 is low
-XM1 boost_top    GATE VDD boost_top sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ refills the cap during PH1
+* XM1 also carries most of the gate line's charge at the start of the lift,
+* while the bottom plate floats between XM2 and XM9. At 4 um its drop let
+* both plates fall by up to 0.46 V, and XM7, with its gate at VDD, saw up
+* to 2.05 V to its channel at 1.9 V.
+XM1 boost_top    GATE VDD boost_top sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ holds the top plate, dip about 0.2 V
 XM2 boost_bottom PH2B VSS VSS       sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small, it briefly fights OUT at the end of PH2
 
 * gate line reset
@@ -28,8 +32,8 @@ XM3 GATE    VDD  cascode VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74
 XM4 cascode PH2B VSS     VSS sky130_fd_pr__nfet_01v8     W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ same size as XM3
 
 * lift in PH2
-* The plate dips about 0.4 V below ground at the start of the lift, until
-* XM9 conducts, and pgate follows it. XM6 therefore returns pgate to
+* The plate still dips about 0.2 V below ground at the start of the lift,
+* until XM9 conducts, and pgate follows it. XM6 therefore returns pgate to
 * boost_top, because from VDD it saw 2.1 to 2.3 V drain to source.
 XM5 GATE         pgate boost_top    boost_top sky130_fd_pr__pfet_01v8     W=6    L=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58   $ gate line up in about 0.2 ns
 XM6 pgate        GATE  boost_top    boost_top sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42    $ weak so that XM7 wins at the start of PH2
@@ -71,16 +75,28 @@ XMF B GATE   OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wflip} L=0.15 nf=1 ad={0.2
 .subckt switches_trim B S EN OUT GATE PH1 PH1B VREFP VREFN VDD VSS
 + wflip=1 wtgp=3 wtgn=1.5
 
+* enable latch
+* The logic moves EN on falling CLK, about 2 ns before PH2 ends, as the
+* comparator decides. The latch is transparent in PH1 only, so a new trim
+* code reaches the flip path and the drivers with the sample phase, as the
+* selects do through their PH1 gates. A stacked clocked keeper left its
+* inner nodes floating, kicked 0.3 V beyond the rails, so the keeper is a
+* plain long-channel inverter that the pass gate overrides.
+XLN  EN     PH1      enable VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLP  EN     PH1B     enable VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ holds enable at PH1 rise, when XDN's output kicked it 62 mV above VDD at 0.42 um
+XKP  enable enable_b VDD    VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, weak against the pass gate
+XKN  enable enable_b VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper
+
 * drivers
-XDP PH1  S  EN VSS VSS VDD VDD gate_p sky130_fd_sc_hd__nand3_1
-XDN PH1B S  EN VSS VSS VDD VDD gate_n sky130_fd_sc_hd__o21ai_1
-XDE EN   VSS VSS VDD VDD enable_b        sky130_fd_sc_hd__inv_1
+XDP PH1    S   enable VSS VSS VDD VDD gate_p sky130_fd_sc_hd__nand3_1
+XDN PH1B   S   enable VSS VSS VDD VDD gate_n sky130_fd_sc_hd__o21ai_1
+XDE enable VSS VSS VDD VDD enable_b          sky130_fd_sc_hd__inv_1
 
 * switches
 XMP  B    gate_p   VREFP VDD sky130_fd_pr__pfet_01v8     W=0.42    L=0.15 nf=1 ad=0.122         as=0.122         pd=1.42             ps=1.42
 XMN  B    gate_n   VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42    L=0.15 nf=1 ad=0.122         as=0.122         pd=1.42             ps=1.42
 XMEP B    enable_b flip  VDD sky130_fd_pr__pfet_01v8_lvt W={wtgp}  L=0.35 nf=1 ad={0.29*wtgp}  as={0.29*wtgp}  pd={2*(wtgp+0.29)}  ps={2*(wtgp+0.29)}    $ 3 um from 2, its junction now loads the plate
-XMEN B    EN       flip  VSS sky130_fd_pr__nfet_01v8_lvt W={wtgn}  L=0.15 nf=1 ad={0.29*wtgn}  as={0.29*wtgn}  pd={2*(wtgn+0.29)}  ps={2*(wtgn+0.29)}    $ half of XMEP, as before
+XMEN B    enable   flip  VSS sky130_fd_pr__nfet_01v8_lvt W={wtgn}  L=0.15 nf=1 ad={0.29*wtgn}  as={0.29*wtgn}  pd={2*(wtgn+0.29)}  ps={2*(wtgn+0.29)}    $ half of XMEP, as before
 XMF  flip GATE     OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wflip} L=0.15 nf=1 ad={0.29*wflip} as={0.29*wflip} pd={2*(wflip+0.29)} ps={2*(wflip+0.29)}   $ 1 um from 0.42, its channel now sits at OUT with less overdrive
 
 .ends switches_trim

@@ -13,6 +13,7 @@ module logic_bench;
     localparam int  CAL_LIMIT     = 100;    // cycles from reset release
     localparam int  CAL_EARLIEST  = 60;
     localparam int  WAIT_LIMIT    = 300;
+    localparam real ENABLE_DELAY  = 19.5;   // cycles from reset release to the first search edge
     localparam int  CODE_LIMIT    = 1;      // codes from the cancelling code
     localparam real PLANTED_LIMIT = 0.1;    // LSB from the planted error
     localparam real DNL_LIMIT     = 0.2;    // LSB after calibration
@@ -38,7 +39,8 @@ module logic_bench;
     // 10 MHz, falling edge at the start of each period
     always #(PERIOD / 2) clk = ~clk;
 
-    real release_time, done_time;
+    real release_time, done_time, enable_time;
+    int  enable_rises;
 
     always @(posedge cal_done) done_time = $realtime;
 
@@ -51,6 +53,30 @@ module logic_bench;
     task automatic fail(input string what, input string expected, input string got);
         $display("FAIL: %s, expected %s, got %s", what, expected, got);
         failures++;
+    endtask
+
+    //--------------------------------------------------------------------------
+    // Comparator enable
+    //--------------------------------------------------------------------------
+    // The enable rises once a calibration, at the first search edge, and
+    // falls with CAL_DONE or RST_N.
+    always @(posedge dut.cmp_en) begin
+        enable_time = $realtime;
+        enable_rises++;
+        if (!rst_n || cal_done)
+            fail("comparator enable", "low under reset and after CAL_DONE",
+                 $sformatf("rising at %.0f ns", $realtime));
+    end
+
+    task automatic check_enable();
+        real cycles;
+        cycles = (enable_time - release_time) / PERIOD;
+        $display("comparator enabled %.1f cycles after reset release, %0d rise", cycles, enable_rises);
+        if (enable_rises != 1 || cycles > ENABLE_DELAY + 0.1 || cycles < ENABLE_DELAY - 0.1)
+            fail("comparator enable after reset release", $sformatf("one rise after %.1f cycles", ENABLE_DELAY),
+                 $sformatf("%0d rises, the last after %.1f cycles", enable_rises, cycles));
+        if (dut.cmp_en !== 1'b0)
+            fail("comparator enable with CAL_DONE high", "0", $sformatf("%b", dut.cmp_en));
     endtask
 
     //--------------------------------------------------------------------------
@@ -214,9 +240,9 @@ module logic_bench;
     task automatic check_before();
         real got, expected;
         measure_msb();
-        if (dut.trim_p !== 12'h888 || dut.trim_n !== 12'h888 || cal_done !== 1'b0)
-            fail("trims and CAL_DONE under reset", "888 888 0",
-                 $sformatf("%h %h %b", dut.trim_p, dut.trim_n, cal_done));
+        if (dut.trim_p !== 12'h888 || dut.trim_n !== 12'h888 || cal_done !== 1'b0 || dut.cmp_en !== 1'b0)
+            fail("trims, CAL_DONE and comparator enable under reset", "888 888 0 0",
+                 $sformatf("%h %h %b %b", dut.trim_p, dut.trim_n, cal_done, dut.cmp_en));
         for (int msb = 0; msb < 3; msb++) begin
             got      = dnl(128 << msb);
             expected = expected_dnl(msb);
@@ -232,6 +258,8 @@ module logic_bench;
         rst_n        = 1'b1;
         release_time = $realtime;
         done_time    = -1.0;
+        enable_time  = -1.0;
+        enable_rises = 0;
     endtask
 
     task automatic wait_done();
@@ -318,9 +346,9 @@ module logic_bench;
         #(PERIOD / 10) rst_n = 1'b0;
         $display("RST_N asserted at %.0f ns with bit 8 searched, trims %h %h", $realtime, dut.trim_p, dut.trim_n);
         #1;
-        if (dut.trim_p !== 12'h888 || dut.trim_n !== 12'h888 || cal_done !== 1'b0)
-            fail("trims and CAL_DONE just after RST_N falls", "888 888 0",
-                 $sformatf("%h %h %b", dut.trim_p, dut.trim_n, cal_done));
+        if (dut.trim_p !== 12'h888 || dut.trim_n !== 12'h888 || cal_done !== 1'b0 || dut.cmp_en !== 1'b0)
+            fail("trims, CAL_DONE and comparator enable just after RST_N falls", "888 888 0 0",
+                 $sformatf("%h %h %b %b", dut.trim_p, dut.trim_n, cal_done, dut.cmp_en));
         repeat (4) begin
             @(posedge clk);
             if (dut.trim_p !== 12'h888 || dut.trim_n !== 12'h888 || cal_done !== 1'b0)
@@ -368,6 +396,7 @@ module logic_bench;
             release_reset();
         end
         wait_done();
+        check_enable();
 
         check_codes(!noisy);
         check_after(noisy ? NOISY_LIMIT : DNL_LIMIT);

@@ -303,6 +303,8 @@ module thadrz_model (
               + out_noise * gaussian();
         if (cmp_en)
             cmp = cmp_polarity * (vo_p - vo_n + cmp_offset + cmp_noise * gaussian()) > 0.0;
+        else
+            cmp = 1'b0;
     end
 
 endmodule

@@ -162,7 +162,12 @@ module thadrz_ctrl #(
         end
     end
 
-    assign cmp_en   = (state != DONE) && rst_n;
+    // Comparator enable
+    // Held low outside the search, so that the latch rests in reset and the
+    // preamplifier is off through the full-scale conversions. The strobe at
+    // the enabling edge itself is discarded (age 0), so the comparator wakes
+    // and stores its offset within the first period of the search.
+    assign cmp_en   = (state == SEARCH);
     assign cal_done = (state == DONE);
 
 endmodule
