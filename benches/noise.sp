@@ -103,6 +103,7 @@ xstore  vdd 0 own_inp own_inm vcm vbn sph1 sph1b sph2 sph2b sstrobe sstrobeb hig
 * Frozen at the PH1 fall. The charge left on a storage node moves that node
 * in PH2 by divider times the stage output minus the node's own value at
 * the sampling instant. The dividers are set from the flip-phase AC run.
+* These probes load nothing and make no noise.
 vdivider_1 divider_1 0 dc 0.84
 vdivider_2 divider_2 0 dc 0.7
 bfrozen_1 frozen_1 0 v=v(divider_1)*v(xstore.o1p,xstore.o1m)-v(xstore.g2p,xstore.g2m)
@@ -111,7 +112,8 @@ bfrozen_2 frozen_2 0 v=v(divider_2)*v(xstore.o2p,xstore.o2m)-v(xstore.g3p,xstore
 .control
 set noaskquit
 
-* Supply current at the operating point, about 1 mA on the true one
+* Supply current at the operating point, about 1.45 mA on the true one with
+* the two lone comparators
 op
 let idd_op_ma = -i(vdd)*1000
 print idd_op_ma

@@ -23,25 +23,25 @@ XZIMP VCM   PH1B  g1m   VDD   sky130_fd_pr__pfet_01v8      W=48   L=0.15 nf=1 ad
 *------------------------------------------------------------------------------
 * Preamplifier stage 1
 *------------------------------------------------------------------------------
-XR1P  VDD   o1m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=19                                                $ 13 kOhm, 0.78 V drop, gain 14
-XR1M  VDD   o1p   VSS         sky130_fd_pr__res_high_po    w=0.5   l=19                                                $ matches XR1P
+XR1P  VDD   o1m   VSS         sky130_fd_pr__res_high_po    w=0.5   l=12.5                                              $ 8.7 kOhm, 0.78 V drop, gain 13
+XR1M  VDD   o1p   VSS         sky130_fd_pr__res_high_po    w=0.5   l=12.5                                              $ matches XR1P
 XM1P  o1m   g1p   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.35 nf=1 ad=34.8  as=34.8  pd=240.6 ps=240.6      $ area for offset and flicker, short of loading the OTA
 XM1M  o1p   g1m   s1    VSS   sky130_fd_pr__nfet_01v8_lvt  W=120  L=0.35 nf=1 ad=34.8  as=34.8  pd=240.6 ps=240.6      $ matches XM1P
 
 * band limit
 * Wired across the outputs in both phases, so that the noise frozen on the
 * storage capacitors at the PH1 fall is band-limited too. The overload clear
-* empties it. The stage current was doubled on half the load in place of a
-* larger capacitor, because 650 fF on the old load left 175 to 605 uV of
+* empties it. The stage current was tripled on a third of the load in place
+* of a larger capacitor, because 650 fF on the old load left 175 to 605 uV of
 * residual offset in mismatch runs, the stored offset not having settled.
 XC1L  o1p   o1m               sky130_fd_pr__cap_mim_m3_1   w=13    l=13                                                $ 340 fF, noise bandwidth against PH1 settling
 
 * overload clear
-XKO1  o1p   rst   o1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ clears a full swing in under 1 ns
-XKO1P o1p   rstb  o1m   VDD   sky130_fd_pr__pfet_01v8      W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58      $ pairs with XKO1
+XKO1  o1p   rst   o1m   VSS   sky130_fd_pr__nfet_01v8_lvt  W=12   L=0.15 nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58      $ clears 1.3 V to 0.3 % with the band-limit capacitor on
+XKO1P o1p   rstb  o1m   VDD   sky130_fd_pr__pfet_01v8      W=24   L=0.15 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58      $ pairs with XKO1
 
-* tail, 120 uA
-XE1   s1    EN    t1    VSS   sky130_fd_pr__nfet_01v8      W=8    L=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58      $ enable, under 20 mV drop
+* tail, 180 uA
+XE1   s1    EN    t1    VSS   sky130_fd_pr__nfet_01v8      W=12   L=0.15 nf=1 ad=3.48  as=3.48  pd=24.58 ps=24.58      $ enable, under 20 mV drop
 XT1A  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ bias mirror unit, 10 uA
 XT1B  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1C  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
@@ -54,6 +54,12 @@ XT1I  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad
 XT1J  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1K  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 XT1L  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1M  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1N  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1O  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1P  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1Q  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
+XT1R  t1    VBN   VSS   VSS   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ unit
 
 * offset storage
 XC1P  o1p   g2p               sky130_fd_pr__cap_mim_m3_1   w=12.3  l=12.3                                              $ 300 fF, divider 0.84 with the stage 2 gate, halves kT/C

@@ -5,11 +5,11 @@
 *------------------------------------------------------------------------------
 * Gate-line bootstrap
 *------------------------------------------------------------------------------
-* GATE is lifted to OUT plus about 0.9 VDD during PH2. No device here, and
-* no flip device whose channel sits at OUT, then sees more than 1.94 V
-* between two terminals at any corner of the stress bench. A flip device
-* whose channel sat on a reference would see 2.0 to 2.2 V, so the trim's
-* enable gate is placed on the plate side of its flip device.
+* GATE is lifted to OUT plus about 0.9 VDD during PH2. With the supply at
+* 1.9 V, no device here then sees more than 1.93 V between two terminals at
+* any corner of the stress bench, and no flip device more than 1.79 V. A
+* flip device whose channel sat on a reference would see 2.0 to 2.2 V, so
+* the trim's enable gate is placed on the plate side of its flip device.
 .subckt switches_boost OUT GATE PH2 PH2B VDD VSS
 
 * bootstrap capacitor
