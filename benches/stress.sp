@@ -42,10 +42,10 @@ rclk clk_source clk 50
 * Periods 1 to 4 and 9 are full-scale conversions, and the termination
 * follows the code as well, so that every sample device is seen on and off.
 * Periods 5 to 8 hold the bit 9 calibration pattern, first as set and then
-* exchanged between the halves, as the logic drives it. The search never
-* meets a larger residual than with the trial trim of bit 9 at 15 and the
-* trims of bits 7 and 8 at 0: 5.75 units, or about 2.8 mV at the OTA
-* outputs, positive in periods 5 and 6 and negative in 7 and 8. The
+* exchanged between the halves, as the logic drives it. Without mismatch
+* the search never meets a larger residual than with the trial trim of bit 9
+* at 15 and the trims of bits 7 and 8 at 0: 5.75 units, or about 2.8 mV at
+* the OTA outputs, positive in periods 5 and 6 and negative in 7 and 8. The
 * comparator is enabled at the end of a full-scale conversion, as at the
 * start of the search.
 vp_msb p_msb_source 0 pwl(0 0
