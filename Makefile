@@ -93,7 +93,7 @@ mc: all
 
 # Block benches where the supply, temperature and process ranges cross
 crossings: all
-	$(SIGNOFF) sim crossings/crossings.toml buffer settle loop startup noise --corner $(CROSSES) --samples 0 -j $(JOBS) --out build/signoff/crossings
+	$(SIGNOFF) sim crossings/crossings.toml buffer settle loop startup noise comparator_noise --corner $(CROSSES) --samples 0 -j $(JOBS) --out build/signoff/crossings
 
 # Levels of the typical run against a rerun at a quarter of the step limit,
 # then both step limits again with the run's trims held, since calibration

@@ -10,12 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.post_noise import NoiseError, estimate as noise_estimate
+from benches.post_noise import NoiseError, comparator_estimate, core_estimate, decision_estimate
 from measure import linearity, ngspice_log, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "run_model.vvp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
+COMPARATOR_NOISE_DECK = ROOT / "benches" / "comparator_noise.sp"
 
 CALIBRATION_LSB_V = 0.488e-3
 
@@ -69,9 +70,9 @@ class BenchError(RuntimeError):
 #-------------------------------------------------------------------------------
 # Decks
 #-------------------------------------------------------------------------------
-def noise_deck(header, netlist):
-    """The noise bench's deck as it stands, with the corner's models and cells."""
-    lines = NOISE_DECK.read_text().splitlines()
+def bench_deck(path, header, netlist):
+    """A signoff bench's deck as it stands, with the corner's models and cells."""
+    lines = path.read_text().splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
@@ -262,9 +263,11 @@ def write_parameters(path, blocks, comparator):
 
     # The decision noise is the whole estimate: the comparator's own part,
     # the OTA's and the array's kT/C
-    estimate = noise_estimate(path.parent, kelvin, blocks)
-    noise = {"out_noise": estimate["out_noise_uv"] * 1e-6,
-             "cmp_noise": estimate["decision_noise_uv"] * 1e-6}
+    core = core_estimate(path.parent, kelvin, blocks)
+    comparator = comparator_estimate(path.parent, blocks)
+    decision = decision_estimate(path.parent, core, comparator)
+    noise = {"out_noise": core["out_noise_uv"] * 1e-6,
+             "cmp_noise": decision["decision_noise_uv"] * 1e-6}
 
     lines = [f"# Model parameters at {os.environ['SIGNOFF_CORNER']}, written by benches/model_bench.py",
              f"vrefp {float(os.environ['SIGNOFF_VREFP']):.9g}",
@@ -288,6 +291,8 @@ def write_parameters(path, blocks, comparator):
     return {"ota_gain_db": gain_db, "ota_offset_uv": offset * 1e6, "cmp_offset_uv": offset_v * 1e6,
             "cmp_offset_abs_uv": abs(offset_v) * 1e6, "cmp_polarity": polarity,
             "decision_noise_uv": noise["cmp_noise"] * 1e6, "out_noise_uv": noise["out_noise"] * 1e6,
+            "comparator_noise_uv": comparator["comparator_noise_uv"], "core_flip_uv": core["core_flip_uv"],
+            "ota_array_noise_uv": decision["ota_array_noise_uv"], "ktc_uv": core["ktc_uv"],
             "unit_ff": unit * 1e15, "top_ground_pf": max(grounds) * 1e12}
 
 
@@ -320,7 +325,8 @@ def main():
 
     blocks = run_spice(folder, "blocks", blocks_deck(folder, header, netlist))
     blocks.update(run_spice(folder, "comparator", comparator_deck(header, netlist)))
-    blocks.update(run_spice(folder, "noise", noise_deck(header, netlist)))
+    blocks.update(run_spice(folder, "noise", bench_deck(NOISE_DECK, header, netlist)))
+    blocks.update(run_spice(folder, "comparator_noise", bench_deck(COMPARATOR_NOISE_DECK, header, netlist)))
     parameters = folder / "params.txt"
     figures = write_parameters(parameters, blocks, comparator_offset(blocks))
 

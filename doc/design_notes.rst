@@ -1194,7 +1194,7 @@ are listed in the following table.
    * - noisy
      - all of the above, 90 uV rms decision noise, seed 1
      - as all_three
-     - 7/6, 11/10, 5/5 (not judged), DNL after within 0.3 LSB
+     - 7/7, 12/12, 8/7 (not judged), DNL after within 0.13 LSB
 
 In reset_mid the trims read mid code and CAL_DONE is low 1 ns after RST_N
 falls, and the second calibration ends 91.5 cycles after release with the
@@ -1556,10 +1556,10 @@ attempts on it are listed in the following table.
    * - C3, C2 with a weaker clock driver for a slower edge
      - 2.44 V at ff_hot, no change. Dropped
 
-comparator_stress stays on the pending list. A latch that is held in
-reset outside the calibration's own decisions, or inputs clamped in
-overload, would remove the cause. Both change the logic's enable or the
-comparator's topology and need their own review.
+A latch that is held in reset outside the calibration's own decisions
+would remove the part of the stress seen in the full-scale conversions.
+The logic's enable and the stress bench were changed later (sections 16.1
+and 16.3).
 
 15.3  OTA headroom, gain and settling
 -------------------------------------
@@ -1569,7 +1569,8 @@ and CMFB, 9.5 pF from each output back to the other input, 0.85 pF on
 each input and 1 pF on each output. One DC servo sets the differential
 output to 0.5 V in either sign and takes out the input offset, a second
 one trims the CMFB reference so that the outputs sit at 1.3 and 0.8 V in
-every seed, and the deck prints nothing if either ends more than 1 mV off.
+every seed, and the deck prints nothing if either ends more than 1 mV off
+(the second servo was removed later, section 16.9).
 It prints the gain at 1 kHz with OTAP at 1.3 V and at 0.8 V, and the
 smallest margin above saturation of the PMOS sources and cascodes from the
 model's own VDSAT. The attempts are listed in the following table (loop,
@@ -1658,7 +1659,8 @@ near 1.5 MHz for 50 uV, a time constant of about twice PH2, so
 comparator_noise stays on the pending list. The estimate treats the flip
 phase as stationary down to 1 kHz, so it counts in full the low-frequency
 noise that the top plates' and the preamplifier's offset storage in PH1
-largely remove.
+largely remove. The band limit and the estimate were both replaced later
+(section 16.4), and the new estimate showed that this one was low.
 
 15.5  Operating point
 ---------------------
@@ -1681,16 +1683,18 @@ The settle and circuit benches now skip gmin and source stepping
 to ngspice's transient start, and they hold no node. That gave the true
 point at all five corners (0.83 to 0.86 mA from VDD, VBN 0.75 to 0.82 V,
 VCM 1.05 V) in about 20 CPU seconds. At ff_cold the settle figure is now
-0.12 LSB. The stress bench keeps its held nodes and the default sequence,
+0.12 LSB. The stress bench kept its held nodes and the default sequence at first,
 because the transient start left the comparator's tail node at tens of
 volts while its tail was off, and from zero (``noopiter``) did not finish
-at ff_hot within 30 minutes. The loop and noise benches keep the default
+at ff_hot within 30 minutes. It now skips gmin and source stepping too
+(section 16.3). The loop and noise benches keep the default
 sequence, because the transient start cannot settle their 1 GH DC paths.
 The circuit, settle, loop and noise benches print their supply current at
 the operating point, and a row holds it at 5 mA, so a false point fails
-its bench instead of passing into a figure. The stress bench has no such
-row, because its .control block makes ngspice run its measures a second
-time, where a derived measure fails.
+its bench instead of passing into a figure. The stress bench had no such
+row at first, because its .control block makes ngspice run its measures a
+second time, where a derived measure fails. Its post script now reads the
+current from the raw file (section 16.3).
 
 The crossing ff_cold_rc_high was run again on commit 3bc7f44 with
 ``signoff sim crossings/crossings.toml buffer settle loop startup noise
@@ -1746,3 +1750,286 @@ longer applied to the resized OTA (its patch was rebased, and applied to a
 copy it gave 445 mV at tt against the 10 mV limit). Every other row was
 met or is pending, and the other two faults were caught. CI was not run
 again on the final commit.
+
+16  Comparator and switch repairs after the review of the circuit repairs
+==========================================================================
+
+The review of the circuit repairs (design review, R32 to R35 and R38 to
+R43) found two pending reasons that were not wholly true and two rows
+that could not fail. The repairs below were each run with
+``signoff sim`` on one bench and one corner at a time while they were
+made, on the schematic of every block with the extracted array. The
+figures of the rows come from the CI run named in section 16.10.
+
+16.1  Comparator enable
+-----------------------
+
+The logic now enables the comparator only in its search
+(``cmp_en = state == SEARCH``). Outside the search the latch rests in
+reset, the preamplifier tails are off and OUT is low. The enable rises
+once, at the falling CLK edge that starts the search, 19.5 cycles after
+reset release, and falls with CAL_DONE or with RST_N. The strobe at the
+enabling edge itself is discarded (age 0 of the first step), so the
+comparator has one period, its offset storage included, to wake. In the
+stress bench the first strobe after the enable, on a 2.7 mV residual,
+decided correctly at all five corners.
+
+The model's comparator output is low while it is disabled, and it draws
+its noise only then, which shifts the noisy case's seeded sequence. The
+logic bench checks that the enable is low in reset, in the middle of
+reset_mid and after CAL_DONE, and that it rises exactly once a calibration,
+19.5 cycles after release. With the old enable in a scratch copy of the
+logic, the bench gave 7 failures, one a case.
+
+When the comparator wakes, VCM steps down by 95 mV at tt (140 mV at
+ss_cold) in the first PH1, because the offset-storage capacitors charge
+from it, and recovers by about 30 mV a period. The same step came at
+reset release before. It now falls on the first decisions of the bit 7
+search, whose codes the circuit bench still finds.
+
+16.2  Trim enable latch
+-----------------------
+
+The logic moves the trim codes on falling CLK, about 2 ns before PH2
+ends, so each trial code reached the trim's flip-path gate while the latch
+evaluated. Each trim switch now holds its enable in a latch that is
+transparent while PH1 is high, so a new code reaches its drivers and flip
+path with the sample phase, as the selects do through their PH1 gates.
+The latch is a pass gate and a weak long-channel keeper inverter, four
+devices a trim and 96 in all, against 432 for the kit's latch cell. The
+attempts are listed in the following table (stress bench at tt and
+1.9 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - L1, pass gate and a clocked keeper of two stacked devices a side
+     - 2.18 V on the keeper's clocked device, whose inner node floats and
+       is kicked to -0.28 V. Dropped
+   * - L2, pass gate of 0.42 um devices and a static keeper at L = 1 um
+     - 1.962 V on the latch node, which the o21ai driver's output kicks
+       62 mV above VDD at the PH1 rise while the pass gate turns on.
+       A keeper at L = 0.5 um gave 1.959 V, and the nand driver fed
+       before the latch 1.970 V
+   * - L3, L2 with the pass gate's p device at 0.84 um (kept)
+     - 1.948 to 1.956 V over the corners on the keeper devices, the
+       largest switch figure at every corner
+
+16.3  Stress at the top of the supply and the bootstrap
+-------------------------------------------------------
+
+The stress bench now holds VDD, the bias supply, the clock and every
+logic source at 1.9 V at every process corner and temperature, because
+the locked corners pair the top of the supply only with fast process. Its
+ten periods are full-scale codes with the trims in two patterns and the
+comparator disabled, then four periods of the bit 9 calibration pattern,
+set and exchanged, with the comparator enabled and the trims at the
+extreme that gives the largest residual that the search meets (5.75 units,
+2.70 to 2.77 mV at the OTA outputs), then one full-scale period with the
+comparator disabled again. The post script reads each device's body as
+well, and counts gate to body only where the channel is not inverted,
+since the oxide then faces the channel. It prints the supply current at
+time zero of the raw file (no measure, so the second measure pass of the
+control block cannot void it), and start_current_stress holds it at 5 mA.
+
+With the new switches the default operating-point sequence gave a false
+point at ss_cold (516 mA, VBN at 0.97 V), so the deck takes
+``itl1=500 gminsteps=0 srcsteps=0``. Newton converged at tt, ss_cold,
+ss_hot and ff_hot, and ngspice's transient start ran at ff_cold. The
+skipped first period absorbs the floating inner nodes that the transient
+start leaves. A run costs about 3.5 CPU minutes.
+
+At 1.9 V the bootstrap's XM7 saw 2.00 V at tt and 2.05 V at ss_cold gate
+to drain. At the start of the lift XM5 charges the gate line from the
+capacitor's top plate while the bottom plate floats, most of that charge
+comes through XM1, and its drop let both plates fall by up to 0.46 V. The
+attempts are listed in the following table (periods 0 to 2 of the stress
+deck in scratch copies, 1.9 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - X0, as landed
+     - XM7 2.001 V at tt and 2.047 V at ss_cold, bottom plate at -0.43
+       and -0.46 V
+   * - X1, XM1 at 12 um
+     - XM7 1.913 V at tt, 1.955 V at ss_cold, bottom plate at -0.25 and
+       -0.29 V
+   * - X2, XM7 at 0.6 um with XM1 at 4 um
+     - 2.178 V at tt. Dropped
+   * - X3, XM1 at 16 um (kept)
+     - XM7 1.906 to 1.932 V, bottom plate at -0.18 to -0.24 V, gate line
+       in PH2 unchanged
+
+In the full stress runs every bootstrap device stays at or below 1.927 V,
+and the flip, sample and top-plate devices below 1.78 V. On the settle
+bench at ss_cold the OTA settling, which the flip switches set, is
+unchanged (0.016 against 0.018 LSB), and buffer_settling rose from 0.115
+to 0.174 LSB, all of it in the step to code 1023. The wider XM1 alone
+gives 0.189 LSB. The cause was not found. A likely one is that XM1 turns
+on more strongly as the gate line falls at the end of PH2, while XM9
+still joins the bottom plate to the OTA output.
+
+COMPARATOR_STRESS_TEXT
+
+16.4  Comparator band limit and decision noise
+----------------------------------------------
+
+The band-limit capacitors are now wired across the stage outputs in both
+phases, so the stage outputs are band-limited while the offset is stored,
+and the overload clear empties them with the outputs. The band switches
+and their control gates are gone. At a fixed gain the noise power falls
+only with the band-limit capacitance, and more capacitance slows the
+settling of the stored offset in PH1. The first stage therefore runs at
+three times the current on a third of the load (180 uA on 8.7 kOhm, gain
+13), with 340 fF across its outputs, 300 fF storage capacitors, input
+switches of twice the width and an overload clear of three times the
+width. The comparator draws 200 uA while it is enabled, which is during
+calibration only.
+
+The decision noise is estimated from .noise in two parts. The first is the
+noise frozen at the PH1 fall on each storage capacitor, from .noise in the
+sample phase over its whole band. The second is the flip-phase noise at the
+latch inputs, with its spectrum weighted by the offset storage,
+4 sin^2(pi f T) below 1/(6T) and 1 above, where T is 49 ns from the PH1
+fall to the strobe (48.1 to 49.0 ns in the clock generator's transient
+over the corners, the longest taken). Both are referred to the OTA output
+by the in-band gain. The comparator's own part comes from lone comparators
+fed from noiseless sources and holds comparator_noise. The total adds the
+OTA's and the array's part and is the model's decision noise. The storage
+nodes' DC resistors are noiseless, and the bench fails unless no noise
+generator belongs to them and the first stage's poly load makes noise. The
+latch's regeneration noise is not in .noise, and is divided by the
+preamplifier's gain of 74 to 143.
+
+The attempts are listed in the following table (own part, and the
+residual offset of section 16.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - As landed, band limit in PH2 only, new estimate
+     - 70.7 uV at tt, of which 57.0 uV frozen by stage 1; total 85.8 uV.
+       The old estimate, 74.7 uV in all, was low, not high
+   * - Exploration copy, band limit in both phases, old sizes
+     - 63.9 uV, offset 5 to 15 uV in seeds 1 to 4. With 650 fF or 340 fF
+       on the old load, 39.0 or 47.0 uV but -605 to 185 uV of offset,
+       because the stored offset does not settle in PH1
+   * - 1, 340 fF, stage 1 at 120 uA on 13 kOhm, 300 fF storage, 32 fF on
+       stage 2, input switches doubled
+     - 38.0 to 52.4 uV over the corners (40.4 at tt); offset up to 55 uV
+       at ss_hot, 3 of 8 seeds over 50
+   * - 2, as 1 with stage 1 at 180 uA on 8.7 kOhm (kept, with the wider
+       clear)
+     - 52.5 uV at ff_hot, 40.7 uV at tt; offset 5 to 25 uV at ss_hot
+   * - 3, stage 1 at 240 uA on 6.5 kOhm, 510 fF
+     - 47.8 uV at ff_hot; offset 5 to 65 uV at ss_hot, 3 of 8 seeds over
+       50
+
+Attempt 3 meets comparator_noise and misses the residual offset at
+ss_hot by more than attempt 2 misses the noise at ff_hot, so attempt 2 is
+kept and comparator_noise stays on the pending list. ff_hot is the worst
+corner, because its first-stage gain is the lowest (11.4 against 13.4 at
+tt).
+
+NOISE_SPLIT_TEXT
+
+16.5  Residual offset
+---------------------
+
+The residual offset has a deck of its own (``benches/offset.sp``): the
+comparator alone, its inputs at 1.05 V through 210 Ohm and 7.5 pF each
+(the OTA's flip-phase output impedance as the noise deck reads it). Each
+trial starts in PH2 on unstored stages, stores the offset in the PH1 that
+follows and decides at the next strobe. Eight halvings from -1.28 to
++1.28 mV end in a 10 uV interval, and a run prints its figure only when
+both decisions were seen and every decision was a clean logic level. The
+phases are replayed from the clock generator's own edge times at the
+run's process and supply, which costs 5 to 8 CPU seconds a search against
+28 to 39 s with the clock generator in the deck. For some seeds the two
+give offsets that differ by 10 to 40 uV (seed 4 at tt, +15 uV with the
+clock generator and -25 uV replayed), so the residual depends on details
+of the phase edges at that level. Edge times of 0.08 to 0.3 ns gave the
+same offset, and the cause was not found. A quarter of the step limit
+gave the same offset. The rows take eight seeds at tt and eight at
+ss_hot, where high resistors and capacitors slow the settling of the
+stored offset and heat lowers the preamplifier's gain (106 against 143 at
+ss_cold). Three seeds at every corner on a first cut gave up to 55 uV at
+ss_hot against 25 uV at tt.
+
+The circuit bench prints the offset that the calibration sees. Its post
+script rebuilds each search's final code from the last step's trial trims
+and its three votes, checks that the two codes give the trims that the
+logic applied, and prints their difference for each MSB in microvolts at
+the OTA outputs, with the trim step taken from the bench's own levels.
+The rebuild was compared with the logic in Icarus for 40 seeds of random
+decisions (120 bit calibrations) in a scratch folder. At tt both searches
+of every bit found code 7, so the calibration sees no offset at its
+resolution of 61 uV.
+
+16.6  Flip loop in the conversion state
+---------------------------------------
+
+The loop bench now measures the flip loop in four states of the OTA's
+load: comparator enabled (calibration) or disabled (conversion), each with
+CLKd2 closed (buffer on the OTA) or open (the first 16 ns of PH2). The
+sample phase is measured with the comparator disabled, since its input
+switches are open in PH1 (90.5509 and 90.5508 degrees both ways at tt).
+Each row takes the worst state. The conversion states are the worst at
+every corner, 2.2 to 3.9 degrees below the calibration state that the row
+read before. The disabled comparator with CLKd2 closed is worst at tt and
+at both fast corners, and with CLKd2 open at both slow corners. The
+planted fault cmfb_inputs_swapped applied to a copy gave no crossover in
+any state at tt. Every state solves its own operating point, so the bench
+costs about 151 CPU seconds a corner against 49 s before.
+
+16.7  Power convention
+----------------------
+
+Each reference is now counted as a buffer fed from VDD, as an integrator
+would build it. It draws VDD times the current that it delivers into its
+pin, and current that it absorbs earns no credit. The circuit bench
+averages the delivered and absorbed parts of each reference's current
+separately over the window after calibration and prints them with the
+supply, VREFP and VREFN parts. At tt in a trial run the power is
+1.732 mW (1.640 mW supply, 0.091 mW VREFP for 50.7 uA, nothing for VREFN,
+which absorbs 47.2 uA), against 1.669 mW by the old convention.
+
+16.8  References at start-up
+----------------------------
+
+The start-up bench ramps VREFP and VREFN from zero with VDD over the same
+1 us, as reference buffers on the same supply would, and prints the peak
+current into each reference pin during the ramp, sensed after its 100 nF.
+With the references applied before the supply, VREFP drove a 94 mA peak
+into the DAC at tt through the junctions of its switches into the
+unpowered wells. Ramped, the peaks are 0.2 to 2.2 mA, below those of
+steady conversion at every corner. cmfb_startup moved from 0.85 to
+1.05 mV at tt, of which 0.085 mV comes from the sense sources alone.
+
+16.9  OTA gain without the common-mode servo
+--------------------------------------------
+
+The ota_gain bench no longer trims the CMFB reference in each seed. The
+differential servo stays, because the flip-around feedback sets the
+differential output and the top plates store the input offset in the
+circuit too. The output common mode keeps each seed's shift (-20.3 to
++0.6 mV at ss_hot), which lies mostly below VCM and gives the PMOS
+cascodes more room (60.1 to 88.6 mV above saturation against 57.1 to
+74.6 mV before). The bench prints the shift and the smallest margin of the
+NMOS output branch (at least 163 mV). The eight seeds at ss_hot read 54.05
+to 54.89 dB against 53.93 to 54.28 dB with the servo.
+
+16.10  CI run
+-------------
+
+CI_RUN_TEXT
