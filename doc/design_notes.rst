@@ -1941,7 +1941,18 @@ kept and comparator_noise stays on the pending list. ff_hot is the worst
 corner, because its first-stage gain is the lowest (11.4 against 13.4 at
 tt).
 
-NOISE_SPLIT_TEXT
+The lone comparators sit in a deck of their own
+(``benches/comparator_noise.sp``, the ``comparator_noise`` bench) with the
+bias block and two clock generators, one held in each phase, and their
+inputs at the bias block's VCM, where the CMFB holds the OTA outputs. The
+noise bench keeps the core and prints the core's weighted flip-phase part
+at the latch inputs, and the model bench runs both decks and prints the
+total and the OTA's and array's part. With all of it in one deck, every
+analysis solved the whole core and the noise bench cost 95 CPU seconds at
+tt. Split, the two benches cost 19 to 36 and 4 to 17 CPU seconds a corner.
+The figures agree with the single deck within 1 %. At ss_cold the OTA
+outputs sit 5.7 mV below VCM, which moves the comparator's own part from
+40.5 to 40.1 uV, and the total is unchanged.
 
 16.5  Residual offset
 ---------------------

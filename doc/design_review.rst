@@ -12,11 +12,14 @@ first circuit was then reviewed by running the circuit bench, short core
 decks and the kit's junction cards alone at tt, which gave findings R11 to
 R18. The built circuit, with every row of the specification met, was
 reviewed again by reading its netlists and running short block decks,
-which gave findings R19 to R31. Each finding is listed in the following
-table with its failing case, severity, fix and the test or run that covers
-it. Findings R24 to R27 (the trim bank, the array's wiring and shield and the
-model's gain) are not repaired yet and are not listed. R28, R36 and R37
-(the CI time and the bench measures) are listed with what is done so far.
+which gave findings R19 to R31. The circuit repairs were reviewed by
+reading the netlists, benches, logic and pending list against a CI run and
+by running the stress deck at 1.9 V, which gave findings R32 to R43. Each
+finding is listed in the following table with its failing case, severity,
+fix and the test or run that covers it. Findings R24 to R27 (the trim bank,
+the array's wiring and shield and the model's gain) are not repaired yet
+and are not listed. R28, R36 and R37 (the CI time and the bench measures)
+are listed with what is done so far.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +323,84 @@ model's gain) are not repaired yet and are not listed. R28, R36 and R37
        The circuit bench reads the OTA outputs once a code, at the CLKd2
        edge as the settle bench does, 32 measures in place of 592.
      - the stress and circuit benches at every corner in the CI run
+   * - R32
+     - The comparator's latch held 2.12 to 2.45 V between its terminals,
+       and the logic kept it clocking through the full-scale conversions
+       after reset.
+     - Serious
+     - The logic enables the comparator only in its search, so the
+       full-scale conversions read 1.91 V at 1.9 V. R32_FIX
+     - comparator_stress at every corner on the stress bench, which drives
+       the comparator as the logic does; the enable check of logic_bench
+   * - R33
+     - The decision-noise estimate added the OTA's noise to the
+       comparator's, counted low-frequency noise that the offset storage
+       removes and left out the noise frozen at the end of PH1.
+     - Serious
+     - The band-limit capacitors are wired through both phases, with a
+       first stage of three times the current. The estimate adds the
+       frozen PH1 noise to the flip-phase noise weighted by
+       4 sin^2(pi f T). The comparator's own part, from lone comparators,
+       holds the row, and the model takes the total (design notes,
+       section 16.4).
+     - comparator_noise (comparator_noise bench) at every corner,
+       pending at ff_hot; the model bench's decision_noise_uv
+   * - R34
+     - Switch stress was never checked at 1.9 V with typical or slow
+       process, where the bootstrap's XM7 saw 2.00 to 2.05 V.
+     - Serious
+     - The stress bench holds VDD at 1.9 V at every corner and has a
+       start-current row. The bootstrap's XM1 is four times wider, so the
+       plates dip 0.2 V in place of 0.46 V and XM7 stays below 1.93 V.
+     - gate_stress, comparator_stress and start_current_stress at every
+       corner; buffer_settling at ss_cold and ss_hot
+   * - R35
+     - comparator_offset read 1.4e-14 uV from a comparator without
+       mismatch.
+     - Serious
+     - A deck of its own searches the residual offset to 10 uV over
+       +-1.28 mV in eight mismatch seeds at tt and at ss_hot. The circuit
+       bench prints the offset that the calibration sees.
+     - comparator_offset and comparator_offset_ss_hot, 8 seeds each
+   * - R38
+     - The loop bench measured the flip loop only in the calibration
+       state.
+     - Moderate
+     - Four flip states (comparator on or off, CLKd2 closed or open) and
+       the sample phase; each row takes the worst. The conversion states
+       are 2.2 to 3.9 degrees worse.
+     - phase_margin, sample_phase_margin and cmfb_phase_margin at every
+       corner
+   * - R39
+     - Trim codes changed in the last 1.5 ns of PH2, as the latch
+       evaluated.
+     - Moderate
+     - Each trim enable passes through a latch that is transparent in PH1.
+     - gate_stress (the latch devices), the calibration rows of the
+       circuit bench
+   * - R40
+     - The power figure credited the power that VREFN absorbs.
+     - Moderate
+     - Each reference counts VDD times the current that it delivers, and
+       the parts are printed.
+     - power at tt
+   * - R41
+     - The start-up bench applied the references before the supply, which
+       drove 94 mA into the unpowered wells.
+     - Moderate
+     - The references ramp with VDD, and the peak pin currents are
+       printed (0.2 to 2.2 mA).
+     - cmfb_startup at every corner
+   * - R42
+     - The noise deck's 1 GOhm storage resistors added noise that the
+       circuit does not have.
+     - Moderate
+     - They are noiseless, and the bench fails if any generator belongs to
+       them.
+     - the comparator_noise bench's generator check
+   * - R43
+     - The ota_gain bench trimmed the CMFB reference in every seed.
+     - Moderate
+     - The reference is left alone, and the common-mode shift and the
+       NMOS margin are printed.
+     - ota_gain_mismatch, 8 seeds at ss_hot
