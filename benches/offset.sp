@@ -37,6 +37,12 @@ xbias vdd 0 ibias refp refn vcm vbn vbp vcasn vcasp bias
 * not yet stored. CLK falls at 10 ns, the offset is stored in the PH1 that
 * follows, after an overload clear, and the strobe after 110 ns decides.
 .param start = 10
+
+* The hold latch keeps its old state if the StrongARM never resolves, so
+* the latch outputs themselves must have split the same way in the judged
+* strobe or just after it.
+.csparam judge_from = {(start+100+strobe_rise)*1e-9}
+.csparam judge_to   = {(start+100+strobe_fall+0.5)*1e-9}
 vph1  ph1_source  0 pwl(0 0 {(start+ph1_rise)*1e-9} 0 {(start+ph1_rise+edge)*1e-9} {vdd}
 + {(start+ph1_fall)*1e-9} {vdd} {(start+ph1_fall+edge)*1e-9} 0)
 vph1b ph1b_source 0 pwl(0 {vdd} {(start+ph1_rise)*1e-9} {vdd} {(start+ph1_rise+edge)*1e-9} 0
@@ -86,7 +92,7 @@ cout out 0 15f
 
 .ic v(xcomp.g2p)=1.05 v(xcomp.g2m)=1.05 v(xcomp.g3p)=1.05 v(xcomp.g3m)=1.05
 .option klu method=gear
-.save v(out) v(vdd)
+.save v(out) v(vdd) v(xcomp.lp) v(xcomp.lm)
 
 *------------------------------------------------------------------------------
 * Search
@@ -112,13 +118,26 @@ repeat 8
   tran 0.2n 118n 0 0.2n
   let supply = v(vdd)[0]
   let decision = v(out)[length(v(out))-1]
+  let latch_split = v(xcomp.lm)-v(xcomp.lp)
+  meas tran split_high max latch_split from=$&judge_from to=$&judge_to
+  meas tran split_low min latch_split from=$&judge_from to=$&judge_to
   set decision_text = "$&decision"
+  set split_high_text = "$&split_high"
+  set split_low_text = "$&split_low"
   set supply_text = "$&supply"
   setplot const
   destroy all
   let decision = $decision_text
   let supply = $supply_text
+  let split_high = $split_high_text
+  let split_low = $split_low_text
   if decision > 0.1*supply & decision < 0.9*supply
+    let clean = 0
+  end
+  if decision > 0.5*supply & split_high < 0.5*supply
+    let clean = 0
+  end
+  if decision < 0.5*supply & split_low > -0.5*supply
     let clean = 0
   end
   if decision > 0.5*supply
@@ -135,7 +154,7 @@ if clean & seen_high & seen_low
   let offset_abs_uv = abs(offset_uv)
   print offset_uv offset_abs_uv
 else
-  echo offset: no flip between -1.28 and +1.28 mV, or a decision that was not a clean level
+  echo offset: no flip between -1.28 and +1.28 mV, or a decision that was not a clean level or not resolved within the strobe
 end
 .endc
 .end

@@ -114,10 +114,14 @@ XL3P  lp    lm    VDD   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.5  nf=1 ad
 XL3M  lm    lp    VDD   VDD   sky130_fd_pr__pfet_01v8      W=2    L=0.5  nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58       $ matches XL3P
 
 * reset
-XL4P  lp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ minimum, its channel charge kicked lp above VDD
-XL4M  lm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ matches XL4P
-XL5P  xp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ clears memory, minimum for little charge into xp
-XL5M  xm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42       $ matches XL5P
+* XL5 is released about 0.15 ns after the tail switches on, so the input
+* pair's channel charge is drawn through it. Released with the tail, it let
+* that charge lift xp and xm about 0.45 V above VDD.
+XCD   clock  VSS    VSS    VDD    VDD    late   sky130_fd_sc_hd__clkdlybuf4s15_1
+XL4P  lp    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ holds the high output when the low side resets
+XL4M  lm    clock VDD   VDD   sky130_fd_pr__pfet_01v8      W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ matches XL4P
+XL5P  xp    late  VDD   VDD   sky130_fd_pr__pfet_01v8      W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ absorbs the input pair's channel charge
+XL5M  xm    late  VDD   VDD   sky130_fd_pr__pfet_01v8      W=4    L=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58       $ matches XL5P
 
 *------------------------------------------------------------------------------
 * Decision hold

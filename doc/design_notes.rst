@@ -1876,7 +1876,50 @@ gives 0.189 LSB. The cause was not found. A likely one is that XM1 turns
 on more strongly as the gate line falls at the end of PH2, while XM9
 still joins the bottom plate to the OTA output.
 
-COMPARATOR_STRESS_TEXT
+With the comparator disabled through the full-scale conversions, its
+largest stress there is 1.91 V. Each decision still read 2.17 to 2.37 V on
+a 2.7 mV residual, on the latch's input devices XL1. When the latch clock
+switches the tail on, their channels take electrons from xp and xm, which
+only the minimum reset devices held, so both nodes rose about 0.45 V above
+VDD at every decision whatever the input. The attempts after C0 to C3 of
+section 15.2 are listed in the following table (stress bench at 1.9 V,
+and the offset bench over eight seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - C4, XL5 released about 0.15 ns after the tail by a kit delay cell,
+       XL4 and XL5 at 4 um, and the enable latched in PH1 with a gated
+       latch clock
+     - 2.01 V at tt, 1.92 V at the enabling edge. The first decision after
+       the enable starts from an idle latch, whose tail node has floated to
+       0.75 V, and did not resolve a 20 uV input within the strobe. Offset
+       up to 55 uV at tt. Dropped
+   * - C5, the enable latch of C4 alone
+     - 2.42 V at tt, the same offsets as C4. Dropped
+   * - C6, the delayed reset of C4 with the enable as before (kept)
+     - 2.02 V at tt, 1.98 V at ff_hot, 2.04 V at ss_cold, decisions 1.97
+       to 2.00 V, offset 5 to 25 uV at tt and ss_hot. Decisions are 0.2 to
+       0.3 ns slower (2.62 against 2.34 ns on 20 uV at tt)
+
+In C6 the largest figure is the stage-2 overload clear XKO2P, gate to
+drain, at the end of the discarded strobe at the enabling edge. The fast
+reset of xp and xm lifts the latch inputs, and through the storage
+capacitors the stage-2 outputs, which still sit near VDD because the
+preamplifier has just switched on, rise to about 2.03 V while the clear's
+gate is low. comparator_stress stays on the pending list. A gentler reset
+of xp and xm, or a first strobe that meets a settled preamplifier (the
+calibration pattern shown for one waiting cycle before the enable, which
+costs a cycle and moves a measured conversion of the circuit bench), would
+remove the cause.
+
+The offset bench judged a decision only by OUT, which the hold latch keeps
+when the StrongARM does not resolve. It now also requires that the latch
+outputs split by at least half the supply, in the sense of OUT, between the
+judged strobe's rise and 0.5 ns after its fall.
 
 16.4  Comparator band limit and decision noise
 ----------------------------------------------
