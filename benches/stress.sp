@@ -11,7 +11,7 @@ stress  Largest terminal voltages of the switch and comparator devices at 1.9 V
 * The bias supply, clock and logic sources follow it.
 .param stress_vdd = 1.9
 
-vdd   vdd 0 {stress_vdd}
+vdd   vdd 0 {1.9 + 0}   $ stress_vdd, written out so that the fixed supply reads as meant
 vrefp refp_source 0 {vrefp}
 rrefp refp_source refp 1
 crefp refp 0 100n

@@ -84,13 +84,13 @@ XMF B GATE   OUT   VSS sky130_fd_pr__nfet_01v8_lvt W={wflip} L=0.15 nf=1 ad={0.2
 * plain long-channel inverter that the pass gate overrides.
 XLN  EN     PH1      enable VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XLP  EN     PH1B     enable VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ holds enable at PH1 rise, when XDN's output kicked it 62 mV above VDD at 0.42 um
-XKP  enable enable_b VDD    VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, weak against the pass gate
-XKN  enable enable_b VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper
+XKP  enable enable_b VDD    VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ keeper, weak against the pass gate
+XKN  enable enable_b VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ at L=1 it held a 0 against the pass gate at ss_cold
 
 * drivers
 XDP PH1    S   enable VSS VSS VDD VDD gate_p sky130_fd_sc_hd__nand3_1
 XDN PH1B   S   enable VSS VSS VDD VDD gate_n sky130_fd_sc_hd__o21ai_1
-XDE enable VSS VSS VDD VDD enable_b          sky130_fd_sc_hd__inv_1
+XDE enable VSS VSS VDD VDD enable_b          sky130_fd_sc_hd__inv_2   $ holds enable_b against the keeper's channel coupling, 1.98 V at ss_cold with inv_1
 
 * switches
 XMP  B    gate_p   VREFP VDD sky130_fd_pr__pfet_01v8     W=0.42    L=0.15 nf=1 ad=0.122         as=0.122         pd=1.42             ps=1.42

@@ -19,8 +19,9 @@ output returns to common mode and no track-and-hold is needed.
 
 At power-up a SystemVerilog state machine trims the three MSB capacitors of
 both halves against the lower array plus the termination unit, using an
-auto-zeroed comparator on the OTA outputs. The comparator is powered down
-once calibration is done.
+auto-zeroed comparator on the OTA outputs. The comparator is enabled only
+while the calibration searches, and is powered down with its latch in reset
+at every other time.
 
 The blocks are listed in the following table. Each is one SPICE subcircuit
 under ``circuit/``, and the logic is ``rtl/thadrz_ctrl.sv``.
@@ -47,7 +48,8 @@ under ``circuit/``, and the logic is ``rtl/thadrz_ctrl.sv``.
        NMOS sinks, CLKd2 and return-to-zero transmission gates, 2 pF loads
    * - comparator
      - Two resistively loaded preamplifiers with output offset storage, a
-       StrongARM latch and a hold latch, powered down after calibration
+       StrongARM latch and a hold latch, enabled only in the calibration's
+       search
    * - clockgen
      - Kit standard cells for PH1, PH1S, PH1E, PH2, CLKd2 and STROBE
    * - bias
@@ -160,8 +162,11 @@ change sign against the signal. The mean of the two codes is applied, and on
 a half code the P half takes the higher code, which gives a resolution of
 1/8 LSB. Code 1000 is the nominal weight and the range is -2 to +1.75 units
 in steps of 1/4 unit. CAL_DONE rises 91.5 cycles after the RST_N edge. The
-trim codes are held until the next reset, and the comparator is then
-disabled. With both supplies ramped from zero up to the RST_N edge,
+trim codes are held until the next reset. The comparator is enabled from
+the falling CLK edge that starts the search, 19.5 cycles after the RST_N
+edge, until CAL_DONE, and the decision at the enabling edge is not used.
+Each trim enable is latched while PH1 is high, so a new trial code reaches
+the array with the sample phase, as the selects do. With both supplies ramped from zero up to the RST_N edge,
 calibration at tt picked the same codes in the same 91.5 cycles as with a
 steady supply.
 

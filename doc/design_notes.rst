@@ -1795,7 +1795,7 @@ ends, so each trial code reached the trim's flip-path gate while the latch
 evaluated. Each trim switch now holds its enable in a latch that is
 transparent while PH1 is high, so a new code reaches its drivers and flip
 path with the sample phase, as the selects do through their PH1 gates.
-The latch is a pass gate and a weak long-channel keeper inverter, four
+The latch is a pass gate and a weak keeper inverter of 2 um channels, four
 devices a trim and 96 in all, against 432 for the kit's latch cell. The
 attempts are listed in the following table (stress bench at tt and
 1.9 V).
@@ -1814,9 +1814,27 @@ attempts are listed in the following table (stress bench at tt and
        62 mV above VDD at the PH1 rise while the pass gate turns on.
        A keeper at L = 0.5 um gave 1.959 V, and the nand driver fed
        before the latch 1.970 V
-   * - L3, L2 with the pass gate's p device at 0.84 um (kept)
+   * - L3, L2 with the pass gate's p device at 0.84 um
      - 1.948 to 1.956 V over the corners on the keeper devices, the
-       largest switch figure at every corner
+       largest switch figure at every corner. In the CI run of a5b968c the
+       keeper held a 0 against the pass gate at ss_cold, where every high
+       trim line sat at 1.33 V in PH1 (39 uA through the line's buffer),
+       which the circuit bench's post script refused, and the transient
+       start of mismatch seed 4 at tt failed
+   * - L4, L3 with the keeper at L = 4 um
+     - A lone trim switch at ss_cold writes either level within 0.35 ns
+       of the PH1 rise, and every circuit run of that CI run, seed 4
+       included, reaches its operating point by the transient start. The
+       keeper's channel couples the kicks of its drain into enable_b, and
+       gate_stress read 2.022 V at ss_cold. Dropped
+   * - L5, keeper at L = 2 um
+     - Writes within 0.45 ns at ss_cold, gate_stress 1.975 V at tt and
+       1.983 V at ss_cold on the keeper's gate. Dropped
+   * - L6, L5 with the inverter driving enable_b at twice the strength
+       (kept)
+     - gate_stress 1.948 V at tt and 1.958 V at ss_cold, writes within
+       0.4 ns at ss_cold, the transient start of seed 4 and of the five
+       corners of the circuit bench succeeds
 
 16.3  Stress at the top of the supply and the bootstrap
 -------------------------------------------------------
