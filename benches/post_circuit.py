@@ -19,14 +19,16 @@ def levels(values, block):
     return result
 
 
+def logic_level(values, name, vdd):
+    """A saved logic line as 0 or 1, refused between the levels."""
+    (volts,) = ngspice_log.need(values, name)
+    if 0.2 * vdd < volts < 0.8 * vdd:
+        raise ngspice_log.LogError(f"{name} sits at {volts:.3f} V, between levels")
+    return int(volts > vdd / 2)
+
+
 def trim_code(values, half, bit, vdd):
-    code = 0
-    for index in range(4):
-        (volts,) = ngspice_log.need(values, f"trim_{half}{bit}_{index}")
-        if 0.2 * vdd < volts < 0.8 * vdd:
-            raise ngspice_log.LogError(f"trim_{half}{bit}_{index} sits at {volts:.3f} V, between levels")
-        code |= (volts > vdd / 2) << index
-    return code
+    return sum(logic_level(values, f"trim_{half}{bit}_{index}", vdd) << index for index in range(4))
 
 
 def found_code(values, bit, exchanged, vdd):
@@ -38,20 +40,10 @@ def found_code(values, bit, exchanged, vdd):
     light in the exchanged one.
     """
     name = f"search_{bit}_{exchanged}"
-    trial = 0
-    for index in range(4):
-        (volts,) = ngspice_log.need(values, f"{name}_trial_{index}")
-        if 0.2 * vdd < volts < 0.8 * vdd:
-            raise ngspice_log.LogError(f"{name}_trial_{index} sits at {volts:.3f} V, between levels")
-        trial |= (volts > vdd / 2) << index
+    trial = sum(logic_level(values, f"{name}_trial_{index}", vdd) << index for index in range(4))
     if trial % 2 == 0:
         raise ngspice_log.LogError(f"{name} shows trial code {trial}, not a last step")
-    heavy = 0
-    for vote in range(3):
-        (volts,) = ngspice_log.need(values, f"{name}_vote_{vote}")
-        if 0.2 * vdd < volts < 0.8 * vdd:
-            raise ngspice_log.LogError(f"{name}_vote_{vote} sits at {volts:.3f} V, between levels")
-        heavy += (volts > vdd / 2) != bool(exchanged)
+    heavy = sum(logic_level(values, f"{name}_vote_{vote}", vdd) != exchanged for vote in range(3))
     return trial - 1 if heavy >= 2 else trial
 
 

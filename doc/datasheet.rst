@@ -177,7 +177,7 @@ The characteristics are listed in the following table at the typical corner
 (tt, 1.8 V, 27 C) and at the worst of the five sign-off corners, which cover
 1.7 to 1.9 V, -20 to 85 C and the kit's slow and fast devices with high and
 low resistors and capacitors. Each figure comes from the CI sign-off run
-(``signoff run signoff/thadrz.toml``) of commit c82875c. "Extracted"
+(``signoff run signoff/thadrz.toml``) of commit d8e6e1e. "Extracted"
 means every analog block as a transistor-level schematic with the
 capacitor array as its extracted layout, "model" the real-number model with
 parameters simulated from those blocks at the same corner, and "routed" the
@@ -196,7 +196,7 @@ logic after the stock OpenROAD flow.
    * - Output levels after calibration against the endpoint line
      - at most 1
      - 0.100
-     - 0.268 (ss_cold)
+     - 0.211 (ss_cold)
      - LSB
      - extracted
    * - Differential full scale
@@ -207,26 +207,26 @@ logic after the stock OpenROAD flow.
      - extracted
    * - DNL at the three MSB transitions after calibration
      - at most 0.5
-     - 0.080
-     - 0.275 (ss_hot)
+     - 0.067
+     - 0.271 (ss_hot)
      - LSB
      - extracted
    * - The same, eight mismatch seeds at tt
      - at most 0.5
-     - 0.050 to 0.199
-     - 0.199 (seed 1)
+     - 0.041 to 0.179
+     - 0.179 (seed 3)
      - LSB
      - extracted
    * - The same, array stressed about 1 LSB off at each transition
      - at most 0.5
-     - 0.152
-     - 0.152 (tt)
+     - 0.035
+     - 0.035 (tt)
      - LSB
      - extracted
    * - DNL at the three MSB transitions before calibration
      - printed
-     - 0.166
-     - 0.188 (ff_cold)
+     - 0.125
+     - 0.157 (ff_cold)
      - LSB
      - extracted
    * - Calibration time from reset release
@@ -238,13 +238,13 @@ logic after the stock OpenROAD flow.
    * - Buffer error at the falling CLKd2 edge, full-scale step
      - at most 0.5, slow corners
      - not run
-     - 0.111 (ss_hot)
+     - 0.173 (ss_hot)
      - LSB
      - extracted
    * - OTA error when CLKd2 connects the buffer, full-scale step
      - at most 0.5
-     - 0.052
-     - 0.052 (tt)
+     - 0.014
+     - 0.040 (ff_cold)
      - LSB
      - extracted
    * - Buffer integral nonlinearity
@@ -259,82 +259,82 @@ logic after the stock OpenROAD flow.
      - 158 (ss_cold)
      - mV
      - extracted
-   * - OTA gain, one output at 1.3 V and the other at 0.8 V
+   * - OTA gain, outputs 0.5 V apart about their own common mode
      - at least 50
      - 56.3
-     - 54.2 (ss_hot)
+     - 54.4 (ss_hot)
      - dB
      - extracted
    * - The same, eight mismatch seeds at ss_hot
      - at least 50
      - not run
-     - 53.9 (seed 8)
+     - 54.1 (seed 6)
      - dB
      - extracted
-   * - OTA phase margin, flip phase with the buffer load
+   * - OTA phase margin, flip phase, worst of comparator on or off and CLKd2 open or closed
      - at least 60
-     - 82.6
-     - 81.8 (ff_hot)
+     - 80.6
+     - 79.7 (ff_cold)
      - deg
      - extracted
    * - OTA phase margin, sample phase
      - at least 60
-     - 90.6
+     - 90.5
      - 89.1 (ff_hot)
      - deg
      - extracted
    * - Common-mode loop phase margin
      - at least 60
-     - 80.2
-     - 79.3 (ff_cold)
+     - 80.7
+     - 79.0 (ff_cold)
      - deg
      - extracted
-   * - Output common-mode error 2 us after the supply ramp
+   * - Output common-mode error 2 us after the supply and references ramp
      - at most 10
-     - 0.85
-     - 4.14 (ss_cold)
+     - 1.06
+     - 3.87 (ss_cold)
      - mV
      - extracted
-   * - Power at 10 MS/s after calibration
+   * - Power at 10 MS/s after calibration, each reference counted as a buffer fed from VDD
      - at most 2, tt
-     - 1.67
-     - 1.67 (tt)
+     - 1.73
+     - 1.73 (tt)
      - mW
      - extracted
    * - Integrated output noise, estimate from .noise plus kT/C
      - below 0.3 (stretch)
-     - 0.231
+     - 0.230
      - 0.269 (ss_hot)
      - LSB rms
      - extracted
-   * - Comparator decision noise at the OTA output, estimate from .noise plus kT/C
+   * - Comparator's own decision noise at the OTA output, estimate from .noise
      - at most 50 (pending)
-     - 74.7
-     - 89.8 (ff_hot)
+     - 40.6
+     - 52.3 (ff_hot)
      - uV rms
      - extracted
-   * - Comparator residual offset, 10 uV staircase
+   * - Comparator residual offset, eight mismatch seeds at tt and at ss_hot, search to 10 uV
      - at most 50
-     - below 5
-     - below 5
+     - 5 to 25
+     - 25 (seed 6 at tt, seed 1 at ss_hot)
      - uV
      - extracted
-   * - Largest terminal voltage of a switch device
+   * - Largest terminal voltage of a switch device, supply at 1.9 V
      - at most 1.98
-     - 1.94
-     - 1.94 (tt)
+     - 1.95
+     - 1.96 (ss_cold)
      - V
      - extracted
-   * - Largest terminal voltage of a comparator device
+   * - Largest terminal voltage of a comparator device, supply at 1.9 V
      - at most 1.98 (pending)
-     - 2.29
-     - 2.45 (ff_hot)
+     - 2.02
+     - 2.04 (ss_cold)
      - V
      - extracted
    * - SFDR, full-scale tone at 1.199 MHz
      - at least 62
-     - 79.0
-     - 75.6 (ss_hot)
+     - 77.5
+     - 75.5 (ss_hot)
      - dB
      - model
    * - SNDR, the same tone
@@ -345,8 +345,8 @@ logic after the stock OpenROAD flow.
      - model
    * - Midcode step after calibration, model and transistors
      - agree within 0.25 at tt
-     - -0.002 and 0.002
-     - difference 0.005 (tt)
+     - -0.002 and -0.008
+     - difference 0.006 (tt)
      - LSB
      - model, extracted
    * - Logic bench failures and unknown outputs after reset
@@ -363,26 +363,33 @@ logic after the stock OpenROAD flow.
      - routed
    * - Logic setup and hold slack, 5 % derate
      - at least 0
-     - 4.98 and 0.25
-     - 4.98 (slow), 0.25 (fast)
+     - 5.17 and 0.25
+     - 5.17 (slow), 0.25 (fast)
      - ns
      - routed
 
-The power row is held at tt only, where the figure is 1.67 mW. It is 1.56
-to 1.79 mW over the five corners in the same run. Noise figures are
-estimates, because ngspice has no periodic noise analysis and its devices
-are silent in a transient. The comparator's decision noise estimate counts
-in full the low-frequency noise that the PH1 offset storage largely
-removes.
+The power row is held at tt only. Each reference is counted as a buffer
+fed from VDD, which draws VDD times the current that it delivers and is
+credited nothing for the current that it absorbs (VREFP delivers 51 uA and
+VREFN absorbs 47 uA at tt). Noise figures are estimates, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
+The comparator's decision noise is the noise frozen on its storage
+capacitors at the end of PH1 plus the flip-phase noise weighted by the
+offset storage, 4 sin^2(pi f T) with T = 49 ns. The row holds the
+comparator's own part. With the OTA and the array it is 57.3 to 78.5 uV
+(62.9 uV at tt), which the model takes. The stress rows hold the supply at
+1.9 V at every process corner and temperature, and count gate to body only
+where the channel is not inverted.
 
 Two figures miss their limits after three recorded attempts each and stay
-on the pending list. The comparator's decision noise estimate is 70 to
-90 uV against 50 uV, mostly the OTA's noise inside the preamplifier band.
-The comparator's latch input devices see up to 2.45 V between terminals
-during full-scale conversions with the comparator enabled, which happen in
-the 20 cycles after reset release, against 1.98 V. Every switch device
-stays below 1.94 V. The comparator offset is resolved to 10 uV, and
-"below 5" means the decision changes between -5 and +5 uV.
+on the pending list. The comparator's own decision noise is 52.3 uV at
+ff_hot against 50 uV, where its first-stage gain is lowest, and more
+band-limit capacitance would leave more residual offset at ss_hot. The
+comparator's stage-2 overload clear sees up to 2.04 V (ss_cold) at the
+end of the discarded strobe at the enabling edge, when the latch reset
+lifts the still unsettled stage-2 outputs above VDD. The comparator is
+enabled only in the calibration's search, and in the full-scale
+conversions its devices stay below 1.92 V.
 
 The trim step of the drawn array misses its limit of a quarter unit. Its
 largest step is 0.283 units (0.279 at tt) from the extracted layout, after

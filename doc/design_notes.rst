@@ -2104,4 +2104,42 @@ to 54.89 dB against 53.93 to 54.28 dB with the servo.
 16.10  CI run
 -------------
 
-CI_RUN_TEXT
+The whole of CI was run as CI runs it on commit d8e6e1e, in a fresh clone
+with a copy of the shared folder and an empty HOME, on 8 cores with
+nothing else heavy running. It ended with exit 0 in 46.6 minutes of wall
+time and 289.1 CPU minutes (286.6 user and 2.5 system), against 43.6 and
+256.5 for 706eb7c and the aims of 30 and 150. The circuit runs took 721
+to 965 CPU seconds (tt 965) against 620 to 748 in the run of c82875c,
+10,285 CPU seconds in all, so most of the rise is in them. The run of
+a5b968c, the commit before, took 44.6 minutes and 255.5 CPU minutes, with
+the same circuit but for the keepers' channel length and the enable
+inverter's strength. The loop bench now
+solves 25 operating points a corner, and the stress bench runs ten periods
+at about 3.5 CPU minutes. thadrz ended SIGNOFF OPEN on comparator_noise and
+comparator_stress only, with 3 of 3 planted faults caught, and the array's
+configuration OPEN on trim_step only.
+
+The run of a5b968c ended in SIGNOFF FAIL for three reasons, each mended in
+d8e6e1e. The stress bench's fixed supply was refused by signoff until it
+was written as ``{1.9 + 0}``. At ss_cold the trim enable keepers held a 0
+against the pass gate (section 16.2), and the circuit bench's post script
+refused the trim lines at 1.33 V. The transient start of mismatch seed 4
+at tt failed on the same latches.
+
+The operating points of the loop bench in the flip phase hold the trim
+enable latches near mid-supply at ff_hot (0.88 V, 2.99 mA from VDD with the
+comparator enabled and CLKd2 closed, 2.75 mA disabled with CLKd2 open) and
+at ss_hot (1.30 mA), because with PH1 low each latch is a bistable loop
+with no input, and the solver may stop on its middle point. The trim
+flip-path gates are then half on, so those states' margins are read with
+the trims partly connected. A .nodeset of every latch node at ff_hot gave
+1.13 mA and left the two-unit trims low, so it does not set them reliably.
+The noise bench at ss_hot (1.34 mA) is likely the same. The start-current
+rows, set at 5 mA for false points of 0.5 to 1 A, do not catch this. It
+stays on the pending list until the DC benches set the latches.
+
+The offset that the calibration sees, printed by the circuit bench, is
+zero at every bit at tt and up to 183 uV in the mismatch seeds (bit 8 of
+seed 3). It holds half the difference between the two halves' weights of
+the bit and of the bits below it as well as the comparator's offset, at a
+resolution of 61 uV.

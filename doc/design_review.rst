@@ -309,9 +309,9 @@ are listed with what is done so far.
        tolerances that would cut it by a third move levels by 0.10 to
        0.14 LSB, so they were not kept, and every deck at the 2 ns step
        limit leaves one level 0.06 LSB from the quarter-step run.
-     - the wall and CPU time of the CI run (design notes, section 5.3;
-       43.6 minutes and 256.5 CPU minutes on 8 cores for 706eb7c);
-       run_time pending
+     - the wall and CPU time of the CI run (design notes, sections 5.3
+       and 16.10; 46.6 minutes and 289.1 CPU minutes on 8 cores for
+       d8e6e1e, 43.6 and 256.5 for 706eb7c); run_time pending
    * - R37
      - The stress bench carries 11,279 generated measure lines, and the
        circuit bench 592 sampled OTA measures for a figure that gates
@@ -329,7 +329,11 @@ are listed with what is done so far.
        after reset.
      - Serious
      - The logic enables the comparator only in its search, so the
-       full-scale conversions read 1.91 V at 1.9 V. R32_FIX
+       full-scale conversions read 1.91 V at 1.9 V. The latch's xp and xm reset is released 0.15 ns
+       after its tail, which brought the decisions from 2.17-2.37 V to
+       1.97-2.00 V. The end of the discarded strobe at the enabling edge
+       still reads 2.04 V on the stage-2 clear (design notes, section
+       16.3), so the row stays pending.
      - comparator_stress at every corner on the stress bench, which drives
        the comparator as the logic does; the enable check of logic_bench
    * - R33

@@ -30,7 +30,7 @@ against the lower array with an auto-zeroed comparator.
 The table lists every row of the specification with its figure at the
 typical corner (tt, 1.8 V, 27 C) and at its worst corner. All figures
 come from the CI sign-off run (`signoff run` on each configuration) of
-commit c82875c, on transistor-level schematics with the capacitor array
+commit d8e6e1e, on transistor-level schematics with the capacitor array
 drawn and extracted, through the real-number model where the row says so,
 and on the routed logic for the flow's rows. Two tt circuit runs of the
 same conversions at a quarter of the step limit with the same trims differ
@@ -52,43 +52,49 @@ datasheet is `doc/datasheet.rst`.
 | Row | Limit | tt | Worst (corner) | Bench | Source |
 |---|---|---|---|---|---|
 | function_typical | at most 1 LSB | 0.100 LSB | 0.100 LSB (tt) | circuit | schematic |
-| function | at most 1 LSB | 0.100 LSB | 0.268 LSB (ss_cold) | circuit | schematic |
+| function | at most 1 LSB | 0.100 LSB | 0.211 LSB (ss_cold) | circuit | schematic |
 | full_scale | 0.9 to 1.1 V | 0.979 V | 0.978 V (ss_hot) | circuit | schematic |
-| dnl_calibrated | at most 0.5 LSB | 0.080 LSB | 0.275 LSB (ss_hot) | circuit | schematic |
-| dnl_calibrated_mismatch | at most 0.5 LSB, 8 seeds | 0.050 to 0.199 LSB | 0.199 LSB (seed 1) | circuit | schematic |
-| dnl_uncalibrated | printed | 0.166 LSB | 0.188 LSB (ff_cold) | circuit | schematic |
+| dnl_calibrated | at most 0.5 LSB | 0.067 LSB | 0.271 LSB (ss_hot) | circuit | schematic |
+| dnl_calibrated_mismatch | at most 0.5 LSB, 8 seeds | 0.041 to 0.179 LSB | 0.179 LSB (seed 3) | circuit | schematic |
+| dnl_uncalibrated | printed | 0.125 LSB | 0.157 LSB (ff_cold) | circuit | schematic |
 | calibration_cycles | at most 100 | 91.5 | 91.5 (ss_cold) | circuit | schematic |
-| buffer_settling | at most 0.5 LSB, ss_cold and ss_hot | not judged | 0.111 LSB (ss_hot) | settle | schematic |
-| phase_margin | at least 60 deg | 82.6 deg | 81.8 deg (ff_hot) | loop | schematic |
-| sample_phase_margin | at least 60 deg | 90.6 deg | 89.1 deg (ff_hot) | loop | schematic |
-| cmfb_phase_margin | at least 60 deg | 80.2 deg | 79.3 deg (ff_cold) | loop | schematic |
-| cmfb_startup | at most 10 mV | 0.85 mV | 4.14 mV (ss_cold) | startup | schematic |
-| power | at most 2 mW | 1.67 mW | 1.67 mW (tt) | circuit | schematic |
-| output_noise (stretch) | below 0.3 LSB | 0.231 LSB | 0.269 LSB (ss_hot), estimate from .noise plus kT/C | noise | schematic |
-| sfdr | at least 62 dB | 79.0 dB | 75.6 dB (ss_hot) | model | model |
+| buffer_settling | at most 0.5 LSB, ss_cold and ss_hot | not judged | 0.173 LSB (ss_hot) | settle | schematic |
+| phase_margin | at least 60 deg, worst of four flip states | 80.6 deg | 79.7 deg (ff_cold) | loop | schematic |
+| sample_phase_margin | at least 60 deg | 90.5 deg | 89.1 deg (ff_hot) | loop | schematic |
+| cmfb_phase_margin | at least 60 deg, worst of five states | 80.7 deg | 79.0 deg (ff_cold) | loop | schematic |
+| cmfb_startup | at most 10 mV | 1.06 mV | 3.87 mV (ss_cold) | startup | schematic |
+| power | at most 2 mW | 1.73 mW | 1.73 mW (tt) | circuit | schematic |
+| output_noise (stretch) | below 0.3 LSB | 0.230 LSB | 0.269 LSB (ss_hot), estimate from .noise plus kT/C | noise | schematic |
+| sfdr | at least 62 dB | 77.5 dB | 75.5 dB (ss_hot) | model | model |
 | sndr (stretch) | at least 58 dB | 59.8 dB | 59.1 dB (ss_hot) | model | model |
 | midcode_step_model | printed | -0.002 LSB | -0.002 LSB (tt) | model | model |
-| midcode_step_circuit | printed | 0.002 LSB | 0.002 LSB (tt) | circuit | schematic |
-| model_agreement_lsb (goal) | at most 0.25 LSB | 0.005 LSB | 0.005 LSB (tt) | model and circuit | model and schematic |
+| midcode_step_circuit | printed | -0.008 LSB | -0.008 LSB (tt) | circuit | schematic |
+| model_agreement_lsb (goal) | at most 0.25 LSB | 0.006 LSB | 0.006 LSB (tt) | model and circuit | model and schematic |
 | logic_bench | 0 failures | 0 | 0 | logic | model |
 | logic_reset | 0 unknowns | 0 | 0 | logic | logic in Icarus |
 | route_violations | 0 | 0 | 0 | flow | layout of the logic |
-| setup_slack | at least 0 ns | 4.98 ns | 4.98 ns (slow) | flow | layout of the logic |
+| setup_slack | at least 0 ns | 5.17 ns | 5.17 ns (slow) | flow | layout of the logic |
 | hold_slack | at least 0 ns | 0.25 ns | 0.25 ns (fast) | flow | layout of the logic |
 | buffer_inl (project) | at most 0.3 LSB | 0.070 LSB | 0.100 LSB (ss_cold) | buffer | schematic |
 | buffer_sink_headroom (project) | at least 100 mV, ss_cold | not judged | 158 mV (ss_cold) | buffer | schematic |
-| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.152 LSB | 0.152 LSB (tt) | circuit_stressed | schematic |
-| gate_stress (project) | at most 1.98 V | 1.94 V | 1.94 V (tt) | stress | schematic |
-| comparator_stress (project) | at most 1.98 V | 2.29 V | 2.45 V (ff_hot), missed and pending | stress | schematic |
-| ota_gain (project) | at least 50 dB | 56.3 dB | 54.2 dB (ss_hot) | ota_gain | schematic |
-| ota_gain_mismatch (project) | at least 50 dB, 8 seeds at ss_hot | not judged | 53.9 dB (seed 8) | ota_gain | schematic |
-| ota_settled (project) | at most 0.5 LSB | 0.052 LSB | 0.052 LSB (tt) | settle | schematic |
-| comparator_noise (project) | at most 50 uV | 74.7 uV | 89.8 uV (ff_hot), estimate from .noise plus kT/C, missed and pending | noise | schematic |
-| comparator_offset (project) | at most 50 uV | below 5 uV | below 5 uV | model | schematic |
+| dnl_calibrated_stressed (project) | at most 0.5 LSB | 0.035 LSB | 0.035 LSB (tt) | circuit_stressed | schematic |
+| gate_stress (project) | at most 1.98 V, supply at 1.9 V | 1.95 V | 1.96 V (ss_cold) | stress | schematic |
+| comparator_stress (project) | at most 1.98 V, supply at 1.9 V | 2.02 V | 2.04 V (ss_cold), missed and pending | stress | schematic |
+| ota_gain (project) | at least 50 dB | 56.3 dB | 54.4 dB (ss_hot) | ota_gain | schematic |
+| ota_gain_mismatch (project) | at least 50 dB, 8 seeds at ss_hot | not judged | 54.1 dB (seed 6) | ota_gain | schematic |
+| ota_settled (project) | at most 0.5 LSB | 0.014 LSB | 0.040 LSB (ff_cold) | settle | schematic |
+| comparator_noise (project) | at most 50 uV, comparator's own part | 40.6 uV | 52.3 uV (ff_hot), estimate from .noise, missed and pending | comparator_noise | schematic |
+| comparator_offset (project) | at most 50 uV, 8 seeds at tt | 5 to 25 uV | 25 uV (seed 6) | offset | schematic |
+| comparator_offset_ss_hot (project) | at most 50 uV, 8 seeds at ss_hot | not judged | 25 uV (seed 1) | offset | schematic |
 
 Each bench also prints its supply current at the operating point, and the
 project's start_current rows hold it at 5 mA, so that a false operating
-point fails its bench. The figures are 0.82 to 1.03 mA.
+point fails its bench. The figures are 0.83 to 1.34 mA, except the loop
+bench's flip states at ff_hot (2.99 mA), whose operating point holds the
+trim enable latches near mid-supply (design notes, section 16.10). The
+decision noise with the OTA and the array, which the model takes, is 57.3
+to 78.5 uV (62.9 uV at tt). The power counts each reference as a buffer
+fed from VDD that is credited nothing for the current that it absorbs.
 
 The drawn array has its own configuration (`signoff run signoff/capdac.toml`),
 with zero DRC errors in KLayout and Magic, an LVS match and the rows in the
