@@ -2117,7 +2117,14 @@ inverter's strength. The loop bench now
 solves 25 operating points a corner, and the stress bench runs ten periods
 at about 3.5 CPU minutes. thadrz ended SIGNOFF OPEN on comparator_noise and
 comparator_stress only, with 3 of 3 planted faults caught, and the array's
-configuration OPEN on trim_step only.
+configuration OPEN on trim_step only. CI was run once more on commit 743857c,
+which changes only the records and the circuit post script's reading of
+the trim lines, in the same way. It ended with exit 0 in 45.8 minutes of
+wall time and 289.3 CPU minutes (286.8 user and 2.5 system), against the
+aims of 30 minutes on 8 cores and 150 CPU minutes, with the same verdicts,
+3 of 3 faults caught and every value equal to the run of d8e6e1e. On a
+2-core machine its CPU time alone would take about 145 minutes, over CI's
+120.
 
 The run of a5b968c ended in SIGNOFF FAIL for three reasons, each mended in
 d8e6e1e. The stress bench's fixed supply was refused by signoff until it
